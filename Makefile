@@ -1,0 +1,39 @@
+# HEMP build and sign-off
+
+SIGNOFF ?= signoff
+CONFIG := signoff/hemp.toml
+PYTHON ?= python3
+
+.PHONY: all rtl test pytest signoff wake sizing tables clean
+
+all: rtl
+
+# compile the sequencer for co-simulation
+rtl: build/rtl/hemp_seq.vvp
+
+build/rtl/hemp_seq.vvp: rtl/hemp_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# unit tests, then the whole sign-off
+test: rtl pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+# wake bench at the typical corner
+wake: rtl
+	$(SIGNOFF) sim $(CONFIG) wake --corner tt
+
+# sizing tables and the pump's Rout report
+tables:
+	$(PYTHON) hemp/tables.py
+
+sizing:
+	$(PYTHON) hemp/pump_sizing.py
+
+clean:
+	rm -rf build spec

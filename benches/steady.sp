@@ -1,0 +1,22 @@
+HEMP ripple, efficiency and supply power at 100 uA
+.include ../spice/hemp_analog.spice
+.include harness.spice
+
+* defaults for runs by hand
+.param vdd=1.8 vref=1.2
+.param t_en=100n t_off=1 t_step=1 iload_a=100u iload_b=100u
+
+xdut vdd 0 clk en vref vout fb fb pgood discharge drive_en clkseq hemp_analog
+xsequencer vdd clkseq en pgood discharge drive_en ready hemp_sequencer
+xload vout hemp_load
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) i(vdd) @b.xload.bload[i]
+tran 2n 3u
+let ivdd = -i(vdd)
+let iload = @b.xload.bload[i]
+wrdata steady.txt v(vout) ivdd iload
+.endc

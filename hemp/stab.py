@@ -1,0 +1,71 @@
+"""Phase margin of the regulation loop from the stab bench."""
+
+import cmath
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hemp.measure import MeasureError, read_wrdata
+
+TONES = (250e3, 500e3, 1e6)
+# common period of the tones, and the windows of the stab deck at 0 and 100 uA
+COMMON_PERIOD = 4e-6
+WINDOWS = {"0ua": 2e-6, "100ua": 8e-6}
+STEP = 0.5e-9
+
+
+def phasor(time, signal, start, frequency):
+    """Fourier coefficient of the signal at one frequency over one common period from start."""
+    grid = np.arange(start, start + COMMON_PERIOD, STEP)
+    if grid[0] < time[0] or grid[-1] > time[-1]:
+        raise MeasureError(f"window at {start * 1e6:.3g} us lies outside the run")
+    values = np.interp(grid, time, signal)
+    return 2 * np.mean(values * np.exp(-2j * np.pi * frequency * grid))
+
+
+def loop_gain(time, fbd, fbi, start):
+    """{frequency: L}, where L = -V(FBD)/V(FBI) is positive at low frequency for negative feedback."""
+    return {f: -phasor(time, fbd, start, f) / phasor(time, fbi, start, f) for f in TONES}
+
+
+def phase_margin(gains):
+    """Crossover and phase margin, by log interpolation between the tones that bracket |L| = 1."""
+    points = sorted(gains.items())
+    for (f0, l0), (f1, l1) in zip(points, points[1:]):
+        m0, m1 = math.log(abs(l0)), math.log(abs(l1))
+        if m0 >= 0 > m1:
+            share = m0 / (m0 - m1)
+            crossover = math.exp(math.log(f0) + share * (math.log(f1) - math.log(f0)))
+            p0 = math.degrees(cmath.phase(l0))
+            p1 = p0 + math.degrees(cmath.phase(l1 / l0))
+            return crossover, 180 + p0 + share * (p1 - p0)
+    magnitudes = ", ".join(f"{abs(gain):.3g} at {f / 1e3:.0f} kHz" for f, gain in points)
+    raise MeasureError(f"|L| does not cross 1 between the tones ({magnitudes})")
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    print(f"reading {folder / 'stab.txt'}")
+    margins = {}
+    try:
+        wave = read_wrdata(folder / "stab.txt", ["fbd", "fbi"])
+        for load, start in WINDOWS.items():
+            gains = loop_gain(wave["time"], wave["fbd"], wave["fbi"], start)
+            for f, gain in gains.items():
+                print(f"  {load}: |L| = {abs(gain):.4g}, phase {math.degrees(cmath.phase(gain)):.1f} deg at {f / 1e3:.0f} kHz")
+            crossover, margin = phase_margin(gains)
+            margins[load] = margin
+            print(f"crossover_{load}_khz = {crossover / 1e3:.2f}")
+            print(f"pm_{load}_deg = {margin:.2f}")
+    except MeasureError as error:
+        print(f"stability measurement failed: {error}")
+        return 1
+    print(f"phase_margin_deg = {min(margins.values()):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

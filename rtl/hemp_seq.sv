@@ -1,0 +1,84 @@
+// HEMP wake-up sequencer
+`timescale 1ns / 1ps
+
+module hemp_seq (
+    input  logic clk,
+    input  logic en,
+    input  logic pgood,
+    output logic discharge,
+    output logic drive_en,
+    output logic ready
+);
+
+    // The outputs are decoded from the state register, so the code is a Gray
+    // sequence: every step flips one bit and no decoded output can glitch.
+    typedef enum logic [1:0] {
+        OFF   = 2'b00,
+        START = 2'b01,
+        PUMP  = 2'b11,
+        READY = 2'b10
+    } state_t;
+
+    localparam int StartClocks = 2;
+    localparam int GoodClocks = 16;
+
+    state_t state;
+    logic [1:0] en_sync;
+    logic [1:0] pgood_sync;
+    logic [4:0] count;
+
+    // synchronise EN and PGOOD
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            en_sync <= 2'b00;
+            pgood_sync <= 2'b00;
+        end else begin
+            en_sync <= {en_sync[0], 1'b1};
+            pgood_sync <= {pgood_sync[0], pgood};
+        end
+    end
+
+    // step through the wake-up
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            state <= OFF;
+            count <= '0;
+        end else begin
+            case (state)
+                OFF: begin
+                    count <= '0;
+                    if (en_sync[1]) state <= START;
+                end
+                START: begin
+                    if (count == 5'(StartClocks - 1)) begin
+                        state <= PUMP;
+                        count <= '0;
+                    end else begin
+                        count <= count + 5'd1;
+                    end
+                end
+                PUMP: begin
+                    if (!pgood_sync[1]) begin
+                        count <= '0;
+                    end else if (count == 5'(GoodClocks - 1)) begin
+                        state <= READY;
+                        count <= '0;
+                    end else begin
+                        count <= count + 5'd1;
+                    end
+                end
+                READY: begin
+                    count <= '0;
+                    if (!pgood_sync[1]) state <= PUMP;
+                end
+                default: state <= OFF;
+            endcase
+        end
+    end
+
+    // decode outputs
+    assign discharge = state == OFF;
+    assign drive_en = state[1];
+    assign ready = state == READY;
+
+endmodule
