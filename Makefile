@@ -9,11 +9,16 @@ PYTHON ?= python3
 all: rtl
 
 # compile the sequencer for co-simulation
-rtl: build/rtl/hemp_seq.vvp
+rtl: build/rtl/hemp_seq.vvp build/rtl/hemp_seq_x4.vvp
 
 build/rtl/hemp_seq.vvp: rtl/hemp_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# four sequencers in one Icarus run, for the parasitic bench
+build/rtl/hemp_seq_x4.vvp: benches/hemp_seq_x4.sv rtl/hemp_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s hemp_seq_x4 -o $@ $^
 
 # unit tests, then the whole sign-off
 test: rtl pytest signoff

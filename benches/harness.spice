@@ -23,19 +23,23 @@ vpower_on power_on 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 .model seq_dac dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hemp_seq.vvp"] delay=1p
 
-* The output cells stand for the sequencer's own and sit on the macro supply.
-.subckt hemp_sequencer vdd clkseq en pgood discharge drive_en ready
+.subckt hemp_sequencer vdd power_on clkseq en pgood discharge drive_en ready
 aseq_in [clkseq en pgood power_on] [seq_clk seq_en_pin seq_pgood seq_power_on] seq_adc
 aseq_en [seq_en_pin seq_power_on] seq_en seq_or
 aseq [seq_clk seq_en seq_pgood] [seq_discharge seq_drive seq_ready] seq_logic
 aseq_out [seq_discharge seq_drive seq_ready] [discharge_in drive_in ready_in] seq_dac
+xcells vdd clkseq pgood discharge_in drive_in ready_in discharge drive_en ready hemp_sequencer_cells
+.ends hemp_sequencer
+
+* The output cells stand for the sequencer's own and sit on the macro supply.
+.subckt hemp_sequencer_cells vdd clkseq pgood discharge_in drive_in ready_in discharge drive_en ready
 xdischarge_buffer discharge_in 0 0 vdd vdd discharge sky130_fd_sc_hd__buf_2
 xdrive_buffer drive_in 0 0 vdd vdd drive_en sky130_fd_sc_hd__buf_2
 xready_buffer ready_in 0 0 vdd vdd ready sky130_fd_sc_hd__buf_2
 cw_clkseq clkseq 0 15f
 cw_pgood pgood 0 5f
 cready ready 0 20f
-.ends hemp_sequencer
+.ends hemp_sequencer_cells
 
 * The load is 20 pF and a sink that lets go below 0.2 V; it steps from iload_a to iload_b at t_step.
 .subckt hemp_load vout

@@ -7,7 +7,7 @@ HEMP load step from 10 uA to 100 uA
 .param t_en=100n t_off=1 t_step=2.5u iload_a=10u iload_b=100u
 
 xdut vdd 0 clk en vref vout fb fb pgood discharge drive_en clkseq hemp_analog
-xsequencer vdd clkseq en pgood discharge drive_en ready hemp_sequencer
+xsequencer vdd power_on clkseq en pgood discharge drive_en ready hemp_sequencer
 xload vout hemp_load
 
 .control

@@ -7,7 +7,7 @@ HEMP shutdown current with EN low and CLK running
 .param t_en=1 t_off=2 t_step=1 iload_a=100u iload_b=100u
 
 xdut vdd 0 clk en vref vout fb fb pgood discharge drive_en clkseq hemp_analog
-xsequencer vdd clkseq en pgood discharge drive_en ready hemp_sequencer
+xsequencer vdd power_on clkseq en pgood discharge drive_en ready hemp_sequencer
 xload vout hemp_load
 
 * The mean is taken over 25 whole clock periods, once the start-up charge has gone.

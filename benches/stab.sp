@@ -4,22 +4,23 @@ HEMP loop gain by injection between FBD and FBI at 0 and 100 uA
 
 * defaults for runs by hand
 .param vdd=1.8 vref=1.2
-.param t_en=100n t_off=1 t_step=6u iload_a=0 iload_b=100u
+.param t_en=100n t_off=1 t_step=7u iload_a=0 iload_b=100u
 
 xdut vdd 0 clk en vref vout fbd fbi pgood discharge drive_en clkseq hemp_analog
-xsequencer vdd clkseq en pgood discharge drive_en ready hemp_sequencer
+xsequencer vdd power_on clkseq en pgood discharge drive_en ready hemp_sequencer
 xload vout hemp_load
 
 * Three tones in series share a 4 us period, so both windows hold whole periods of each.
-vtone1 fbi tone12 sin(0 4m 250k)
-vtone2 tone12 tone23 sin(0 4m 500k)
-vtone3 tone23 fbd sin(0 4m 1meg)
+* They are kept small because at no load the pump can pull VOUT down only through the divider.
+vtone1 fbi tone12 sin(0 1.5m 250k)
+vtone2 tone12 tone23 sin(0 1.5m 500k)
+vtone3 tone23 fbd sin(0 1.5m 1meg)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(fbd) v(fbi) v(vout)
-tran 2n 12.02u
+tran 2n 13.02u
 wrdata stab.txt v(fbd) v(fbi) v(vout)
 .endc

@@ -7,7 +7,7 @@ HEMP wake-up, regulation, READY and disable at 100 uA
 .param t_en=200n t_off=3.8u t_step=1 iload_a=100u iload_b=100u
 
 xdut vdd 0 clk en vref vout fb fb pgood discharge drive_en clkseq hemp_analog
-xsequencer vdd clkseq en pgood discharge drive_en ready hemp_sequencer
+xsequencer vdd power_on clkseq en pgood discharge drive_en ready hemp_sequencer
 xload vout hemp_load
 
 .control

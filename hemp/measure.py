@@ -24,7 +24,7 @@ def read_wrdata(path, names):
     lines = path.read_text(errors="replace").strip().split("\n")
     if len(lines) < 3:
         raise MeasureError(f"{path}: too few lines for a waveform")
-    header = [re.sub(r"^v\((.*)\)$", r"\1", word.lower()) for word in lines[0].split()]
+    header = [column_name(word) for word in lines[0].split()]
     if not header or header[0] != "time":
         raise MeasureError(f"{path}: the first line must name the columns, starting with time")
     try:
@@ -40,10 +40,15 @@ def read_wrdata(path, names):
     time = columns["time"]
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not increase")
-    missing = [name for name in names if name.lower() not in columns]
+    missing = [name for name in names if column_name(name) not in columns]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    return {"time": time} | {name: columns[name.lower()] for name in names}
+    return {"time": time} | {name: columns[column_name(name)] for name in names}
+
+
+def column_name(word):
+    """A wrdata column's name in lower case, with v(x) shortened to x."""
+    return re.sub(r"^v\((.*)\)$", r"\1", word.lower())
 
 
 # Edges and averages

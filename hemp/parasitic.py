@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hemp.measure import MeasureError, crossings, mean_over, read_wrdata, worst
+from hemp.measure import MeasureError, column_name, crossings, mean_over, read_wrdata, worst
 
 FINAL_WINDOW = 0.5e-6
 TIES = ("local", "output")
@@ -24,7 +24,7 @@ def main():
     try:
         wave = read_wrdata(folder / "parasitic.txt", names)
         header = (folder / "parasitic.txt").read_text().split("\n", 1)[0].lower().split()
-        whole = read_wrdata(folder / "parasitic.txt", header[1:])
+        whole = read_wrdata(folder / "parasitic.txt", [column_name(name) for name in header[1:]])
         time = wave["time"]
         falls = crossings(time, wave["en"], vdd / 2, False)
         if not falls:

@@ -13,22 +13,33 @@ from hemp.measure import MeasureError, read_wrdata
 TONES = (250e3, 500e3, 1e6)
 # common period of the tones, and the windows of the stab deck at 0 and 100 uA
 COMMON_PERIOD = 4e-6
-WINDOWS = {"0ua": 2e-6, "100ua": 8e-6}
+WINDOWS = {"0ua": 3e-6, "100ua": 9e-6}
 STEP = 0.5e-9
 
 
-def phasor(time, signal, start, frequency):
-    """Fourier coefficient of the signal at one frequency over one common period from start."""
-    grid = np.arange(start, start + COMMON_PERIOD, STEP)
-    if grid[0] < time[0] or grid[-1] > time[-1]:
+def phasors(time, signal, start):
+    """Complex amplitude of each tone over one common period from start.
+
+    The tones are fitted together with a quadratic, so a slow settling tail under them does not leak
+    into the lowest tone, as it would through a plain Fourier sum or a straight-line detrend.
+    """
+    count = int(round(COMMON_PERIOD / STEP))
+    grid = start + STEP * np.arange(count)
+    if grid[0] < time[0] or grid[-1] + STEP > time[-1]:
         raise MeasureError(f"window at {start * 1e6:.3g} us lies outside the run")
     values = np.interp(grid, time, signal)
-    return 2 * np.mean(values * np.exp(-2j * np.pi * frequency * grid))
+    span = (grid - start) / COMMON_PERIOD
+    columns = [np.ones_like(span), span, span ** 2]
+    for frequency in TONES:
+        columns += [np.cos(2 * np.pi * frequency * grid), np.sin(2 * np.pi * frequency * grid)]
+    fit = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)[0]
+    return {frequency: complex(fit[3 + 2 * k], -fit[4 + 2 * k]) for k, frequency in enumerate(TONES)}
 
 
 def loop_gain(time, fbd, fbi, start):
     """{frequency: L}, where L = -V(FBD)/V(FBI) is positive at low frequency for negative feedback."""
-    return {f: -phasor(time, fbd, start, f) / phasor(time, fbi, start, f) for f in TONES}
+    returned, injected = phasors(time, fbd, start), phasors(time, fbi, start)
+    return {f: -returned[f] / injected[f] for f in TONES}
 
 
 def phase_margin(gains):
@@ -41,7 +52,8 @@ def phase_margin(gains):
             crossover = math.exp(math.log(f0) + share * (math.log(f1) - math.log(f0)))
             p0 = math.degrees(cmath.phase(l0))
             p1 = p0 + math.degrees(cmath.phase(l1 / l0))
-            return crossover, 180 + p0 + share * (p1 - p0)
+            margin = 180 + p0 + share * (p1 - p0)
+            return crossover, (margin + 180) % 360 - 180
     magnitudes = ", ".join(f"{abs(gain):.3g} at {f / 1e3:.0f} kHz" for f, gain in points)
     raise MeasureError(f"|L| does not cross 1 between the tones ({magnitudes})")
 

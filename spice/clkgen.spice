@@ -1,8 +1,8 @@
 * HEMP pump clock generator
 .subckt clkgen VDD VPMP VSS CLK EN DRIVE_EN CLKSEQ A_FLY A_FLYN A_GATE A_GATEN B_FLY B_FLYN B_GATE B_GATEN
 
-* Every pfet_01v8 on the VDD rail uses L = 0.2 um. At L = 0.15 um it leaks
-* 44 nA/um at ff, 85 C, 1.98 V, against 7 pA/um at 0.2 um.
+* Every pfet_01v8 on the VDD rail has L of at least 0.2 um. At 0.15 um it
+* leaks 44 nA/um at ff, 85 C, 1.98 V, against 7 pA/um at 0.2 um.
 
 * sequencer clock, CLK on the bottom nfet so no node toggles with EN low
 Xq1 seqn EN seqm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -16,6 +16,7 @@ Xq6 CLKSEQ seqn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.5
 * drive enable complement
 Xe1 deb DRIVE_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xe2 deb DRIVE_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wire load estimates
 Cw_deb deb VSS 10f
 Cw_de DRIVE_EN VSS 10f
 
@@ -63,6 +64,7 @@ Xc3 xbn xd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=
 Xc4 xbn DRIVE_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xc5 xb xbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xc6 xb xbn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wire load estimate
 Cw_xb xb VSS 10f
 
 * cell B opposite phase
@@ -70,6 +72,7 @@ Xm1 xnb xd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 Xm2 xnb deb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xm3 xnbm deb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xm4 xnb xd xnbm VDD sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wire load estimate
 Cw_xnb xnb VSS 10f
 
 * output slices
@@ -85,6 +88,7 @@ Xsbn VDD VPMP VSS xnb B_FLYN B_GATEN clkgen_slice
 
 * hold-off for the flying chain, long channels for delay
 * It delays FLY against the gate clock's rise, which follows S directly.
+* The nfets are longer than the pfets to centre the FLY/FLYN crossing.
 Xp1 sb S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xp2 sb S VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
 Xp3 sc sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -95,17 +99,19 @@ Xp7 sd se VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 Xp8 sd se VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * flying chain on VPMP, taper about 5
-* The final stage is sized from the VPMP table (1.15 V, tt, fanout 16) for
-* about 1.3 ns edges into 24 pF. Wp/Wn of 4 matches rise to fall, so the pair
-* crosses near mid-swing. Wide devices are fingered with shared diffusion.
-Xf1 f1 sd VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xf2 f1 sd VPMP VPMP sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-Xf3 f2 f1 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-Xf4 f2 f1 VPMP VPMP sky130_fd_pr__pfet_01v8 w=21 l=0.15 ad=5.67 as=5.67 pd=23.1 ps=23.1
-Xf5 f3 f2 VSS VSS sky130_fd_pr__nfet_01v8 w=34 l=0.15 ad=9.18 as=9.18 pd=37.4 ps=37.4
-Xf6 f3 f2 VPMP VPMP sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=27 as=27 pd=110 ps=110
-Xf7 FLY f3 VSS VSS sky130_fd_pr__nfet_01v8 w=140 l=0.15 ad=37.8 as=37.8 pd=154 ps=154
-Xf8 FLY f3 VPMP VPMP sky130_fd_pr__pfet_01v8 w=560 l=0.15 ad=151.2 as=151.2 pd=616 ps=616
+* The far plate of each flying capacitor moves with the driven one, so the
+* driver sees its plate and switch parasitics rather than 24 pF. The chain is
+* a quarter of what 1.5 ns edges into 24 pF would need (VPMP table, 1.15 V,
+* tt, fanout 16), because its own gate charge is drawn from VPMP every cycle.
+* Wp/Wn of 4 roughly matches rise to fall, so the pair crosses near mid-swing.
+Xf1 f1 sd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xf2 f1 sd VPMP VPMP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xf3 f2 f1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xf4 f2 f1 VPMP VPMP sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xf5 f3 f2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xf6 f3 f2 VPMP VPMP sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=7.56 as=7.56 pd=30.8 ps=30.8
+Xf7 FLY f3 VSS VSS sky130_fd_pr__nfet_01v8 w=35 l=0.15 ad=9.45 as=9.45 pd=38.5 ps=38.5
+Xf8 FLY f3 VPMP VPMP sky130_fd_pr__pfet_01v8 w=140 l=0.15 ad=37.8 as=37.8 pd=154 ps=154
 * wire load estimate, final stage gates
 Cw_f3 f3 VSS 20f
 
@@ -113,10 +119,10 @@ Cw_f3 f3 VSS 20f
 * The pull-up follows S alone, so the gate clock rises as soon as S falls
 * while FLY still has the whole chain delay to go.
 Xg1 sn S VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xg2 sn S sm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xg3 sm FLY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xg2 sn S sm VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xg3 sm FLY VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * weak keeper while FLY is still low
-Xg4 sn g1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xg4 sn g1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * gate clock driver, 2 pF
 Xg5 g1 sn VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -134,10 +140,11 @@ Xg8 GATE g1 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.2 ad=6.48 as=6.48 pd=26.4 p
 * fall (n1 on a rising input, n4 on a falling one). Each slow fall is sensed
 * by an inverter with a strong nfet and a weak pfet, whose threshold sits near
 * the bias diode's VGS. The fall then lasts about C (VDD - VGS) / I, and with
-* I = (VDD - VGS) / R the delay follows R C rather than VDD and the corner.
+* I = (VDD - VGS) / R the delay depends mainly on R C, much less on VDD.
 Xs1 n1 IN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xs2 n1 IN s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xs3 s1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* trimmed for 5 ns at tt
 Xk1 n1 VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 Xs4 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xs5 n2 n1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -100,6 +100,10 @@ let bad = (v(agate) lt d50)*(v(afly) lt p50) + (v(agaten) lt d50)*(v(aflyn) lt p
 let bad = bad + (v(bgate) lt d50)*(v(bfly) lt p50) + (v(bgaten) lt d50)*(v(bflyn) lt p50)
 meas tran overlap_time integ bad from=0 to=320n
 
+* sequencer clock, held low before EN rises
+meas tran clkseq_delay trig v(clk) val=$&d50 rise=1 td=160n targ v(clkseq) val=$&d50 rise=1 td=160n
+meas tran clkseq_early max v(clkseq) from=0 to=10n
+
 * first edges after DRIVE_EN rises
 meas tran first_fly_up when v(afly)=$&p50 rise=1 td=40n
 meas tran first_gate_dn when v(agate)=$&d50 fall=1 td=40n
@@ -130,6 +134,7 @@ echo "RESULT supply $&vd pump $&vp"
 print fly_rise fly_fall flyn_rise gate_fall gate_rise
 print cross1 cross2
 print nov_a_on nov_a_off nov_a_on90 nov_a_off90 nov_an_on nov_an_off nov_b_on nov_b_off
+print clkseq_delay clkseq_early
 print delay_b_rise delay_b_fall overlap_time nov_first_on nov_first_off
 print parked_fly_max parked_gate_min parked_gaten_min parked_bgate_min parked_bgaten_min
 print i_vdd i_vpmp i_fly_load i_gate_load vpmp_own vdd_own

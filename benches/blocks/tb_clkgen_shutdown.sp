@@ -26,6 +26,10 @@ Cgbn bgaten 0 2p
 
 .save i(vdd) i(vpmp) v(clkseq) v(afly) v(agate) v(bfly) v(bgaten)
 
+* Default tolerances leave about 45 nA of error in the average of the CLK
+* displacement currents. The result is unchanged from reltol 1e-4 to 1e-5.
+.option reltol=1e-4 abstol=1e-15 chgtol=1e-18
+
 .control
 set num_threads=1
 tran 20p 1010n 0 100p

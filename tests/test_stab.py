@@ -1,0 +1,83 @@
+"""Tests of the loop-gain measurement."""
+
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+from hemp.measure import MeasureError
+from hemp.stab import TONES, WINDOWS, loop_gain, phase_margin
+
+POLES = (1e3, 1.2e6)
+GAIN = 600.0
+
+
+def two_pole(f, gain=GAIN):
+    return gain / ((1 + 1j * f / POLES[0]) * (1 + 1j * f / POLES[1]))
+
+
+def exact_margin(gain=GAIN):
+    low, high = 1e3, 1e8
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(two_pole(middle, gain)) > 1 else (low, middle)
+    return 180 + math.degrees(cmath.phase(two_pole(low, gain)))
+
+
+def waves(loop, end=13.02e-6, step=0.2e-9):
+    """FBI carries the three tones; FBD returns -L times each, plus 50 MHz ripple that must be rejected."""
+    time = np.arange(0, end, step)
+    fbi = 1.2 + sum(4e-3 * np.sin(2 * np.pi * f * time) for f in TONES)
+    fbd = 1.2 + 2e-3 * np.sin(2 * np.pi * 50e6 * time)
+    for f in TONES:
+        value = loop(f)
+        fbd = fbd - 4e-3 * abs(value) * np.sin(2 * np.pi * f * time + cmath.phase(value))
+    return time, fbd, fbi
+
+
+def test_two_pole_margin():
+    print("two-pole loop: margin within 3 degrees of the exact one")
+    time, fbd, fbi = waves(two_pole)
+    for start in WINDOWS.values():
+        crossover, margin = phase_margin(loop_gain(time, fbd, fbi, start))
+        assert margin == pytest.approx(exact_margin(), abs=3)
+        assert 250e3 < crossover < 1e6
+
+
+def test_settling_tail_is_rejected():
+    print("a slow exponential tail under the tones must not move the margin")
+    time, fbd, fbi = waves(two_pole)
+    tail = 0.05 * np.exp(-time / 3e-6)
+    crossover, margin = phase_margin(loop_gain(time, fbd + tail, fbi + tail / 3, 2e-6))
+    assert margin == pytest.approx(exact_margin(), abs=3)
+
+
+def test_factor_two_in_gain_moves_crossover():
+    print("twice the gain must move the crossover up by about sqrt(2) to 2")
+    time, fbd, fbi = waves(two_pole)
+    base, _ = phase_margin(loop_gain(time, fbd, fbi, 2e-6))
+    time, fbd, fbi = waves(lambda f: two_pole(f, 2 * GAIN))
+    higher, _ = phase_margin(loop_gain(time, fbd, fbi, 2e-6))
+    assert 1.35 < higher / base < 2.05
+
+
+def test_positive_feedback_reads_180_degrees_off():
+    print("a loop of the wrong sign must read a margin 180 degrees away")
+    time, fbd, fbi = waves(lambda f: -two_pole(f))
+    _, margin = phase_margin(loop_gain(time, fbd, fbi, 2e-6))
+    assert abs(margin - exact_margin()) == pytest.approx(180, abs=3)
+
+
+def test_no_crossover_fails():
+    print("a loop whose gain stays above 1 at every tone must fail")
+    time, fbd, fbi = waves(lambda f: two_pole(f, 100 * GAIN))
+    with pytest.raises(MeasureError):
+        phase_margin(loop_gain(time, fbd, fbi, 2e-6))
+
+
+def test_short_run_fails():
+    print("a run that ends inside the window must fail")
+    time, fbd, fbi = waves(two_pole, end=11e-6)
+    with pytest.raises(MeasureError):
+        loop_gain(time, fbd, fbi, WINDOWS["100ua"])
