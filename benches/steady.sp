@@ -15,8 +15,21 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) i(vdd) @b.xload.bload[i]
++ @m.xdut.xpump.xpair.xa.xp1a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xpump.xpair.xa.xp1b.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xdut.xpump.xpair.xa.xp2a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xpump.xpair.xa.xp2b.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xdut.xpump.xpair.xb.xp1a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xpump.xpair.xb.xp1b.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xdut.xpump.xpair.xb.xp2a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xpump.xpair.xb.xp2b.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 2n 3u
 let ivdd = -i(vdd)
 let iload = @b.xload.bload[i]
-wrdata steady.txt v(vout) ivdd iload
+* PMOS switch currents, positive when charge flows back from the stage output into its flying node
+let back_a1a = @m.xdut.xpump.xpair.xa.xp1a.msky130_fd_pr__pfet_g5v0d10v5[id]
+let back_a1b = @m.xdut.xpump.xpair.xa.xp1b.msky130_fd_pr__pfet_g5v0d10v5[id]
+let back_a2a = @m.xdut.xpump.xpair.xa.xp2a.msky130_fd_pr__pfet_g5v0d10v5[id]
+let back_a2b = @m.xdut.xpump.xpair.xa.xp2b.msky130_fd_pr__pfet_g5v0d10v5[id]
+let back_b1a = @m.xdut.xpump.xpair.xb.xp1a.msky130_fd_pr__pfet_g5v0d10v5[id]
+let back_b1b = @m.xdut.xpump.xpair.xb.xp1b.msky130_fd_pr__pfet_g5v0d10v5[id]
+let back_b2a = @m.xdut.xpump.xpair.xb.xp2a.msky130_fd_pr__pfet_g5v0d10v5[id]
+let back_b2b = @m.xdut.xpump.xpair.xb.xp2b.msky130_fd_pr__pfet_g5v0d10v5[id]
+wrdata steady.txt v(vout) ivdd iload back_a1a back_a1b back_a2a back_a2b back_b1a back_b1b back_b2a back_b2b
 .endc
