@@ -48,6 +48,6 @@ xunit43 tap43 tap42 VSS sky130_fd_pr__res_high_po w=0.35 l=6.57
 xunit44 VOUT tap43 VSS sky130_fd_pr__res_high_po w=0.35 l=6.57
 
 * feed-forward zero across the upper string
-xff1 VOUT FBD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xff1 VOUT FBD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends fbdiv

@@ -4,8 +4,14 @@
 * tail, same W/L as the 4/2 bias reference
 xtail tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* The divider's feed-forward capacitor makes PGT lead VOUT by about 350 ns
+* on the wake-up ramp. The same time constant here cancels that lead, so that
+* PGOOD does not rise while VOUT is still far below the trip.
+xfilt_r PGT pgt_filt VSS sky130_fd_pr__res_high_po w=0.35 l=350
+xfilt_c VSS pgt_filt VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * input pair
-xin1 side1 PGT tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin1 side1 pgt_filt tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin2 side2 VREF tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * diode loads

@@ -10,11 +10,11 @@ ven EN 0 1.8
 vref ref_src 0 1.2
 rref ref_src VREF 2k
 
-* pump stand-in: 2.86 x VPMP behind Rout into 84 pF, draws 3 x I(out) + 200 uA from VPMP
-epump open 0 VPMP 0 2.86
-rpump open VOUT 1.1k
+* pump stand-in: 2.96 x VPMP behind Rout into 84 pF, draws 3 x I(out) + 180 uA from VPMP
+epump open 0 VPMP 0 2.96
+rpump open VOUT 950
 cpump VOUT 0 84p
-bpump VPMP 0 i = 3*(v(open)-v(VOUT))/1.1k + 200u
+bpump VPMP 0 i = 3*(v(open)-v(VOUT))/950 + 180u
 iload VOUT 0 pwl 0 10u 1u 10u 1.01u 100u 4u 100u 4.01u 10u
 
 xdiv VOUT FBD PGT 0 fbdiv

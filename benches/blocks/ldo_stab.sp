@@ -10,11 +10,11 @@ ven EN 0 1.8
 vref ref_src 0 1.2
 rref ref_src VREF 2k
 
-* pump stand-in: 2.86 x VPMP behind Rout into 84 pF, draws 3 x I(out) + 200 uA from VPMP
-epump open 0 VPMP 0 2.86
-rpump open VOUT 1.1k
+* pump stand-in: 2.96 x VPMP behind Rout into 84 pF, draws 3 x I(out) + 180 uA from VPMP
+epump open 0 VPMP 0 2.96
+rpump open VOUT 950
 cpump VOUT 0 84p
-bpump VPMP 0 i = 3*(v(open)-v(VOUT))/1.1k + 200u
+bpump VPMP 0 i = 3*(v(open)-v(VOUT))/950 + 180u
 iload VOUT 0 dc 10u
 
 xdiv VOUT FBD PGT 0 fbdiv
@@ -22,6 +22,9 @@ vinj FBI FBD dc 0 ac 1
 iz 0 VPMP dc 0 ac 0
 xldo VDD 0 VREF FBI EN PGOOD VPMP NBIAS ldo
 xpg VDD 0 VREF PGT NBIAS EN PGOOD pgcomp
+
+* start the operating point near regulation, past the start-up latch
+.nodeset v(VOUT)=3.3 v(VPMP)=1.15 v(PGOOD)=1.6 v(xpg.outb)=0 v(xpg.side1)=0.5 v(xpg.side2)=1.6 v(xldo.boost)=0 v(xldo.gate)=0.6
 
 .control
 set num_threads=1

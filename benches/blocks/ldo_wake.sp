@@ -12,11 +12,11 @@ rref ref_src VREF 2k
 
 * Pump stand-in as in the loop bench. Its clocks start 80 ns after EN, it never
 * returns charge, and its driver current scales with VPMP.
-bopen open 0 v = time > 180n ? 2.86*v(VPMP) : 0
-rpump open VOUT 1.1k
+bopen open 0 v = time > 180n ? 2.96*v(VPMP) : 0
+rpump open VOUT 950
 cpump VOUT 0 84p
-bpump VPMP 0 i = time > 180n ? max(3*(v(open)-v(VOUT))/1.1k, 0) + 200u*v(VPMP)/1.16 : 0
-rload VOUT 0 330k
+bpump VPMP 0 i = time > 180n ? max(3*(v(open)-v(VOUT))/950, 0) + 180u*v(VPMP)/1.15 : 0
+iload VOUT 0 100u
 
 xdiv VOUT FBD PGT 0 fbdiv
 xldo VDD 0 VREF FBD EN PGOOD VPMP NBIAS ldo
@@ -24,7 +24,7 @@ xpg VDD 0 VREF PGT NBIAS EN PGOOD pgcomp
 
 .control
 set num_threads=1
-save VOUT VPMP PGOOD xldo.gate
+save VOUT VPMP PGOOD xldo.gate xldo.rep xldo.preset
 tran 1n 3.5u
 meas tran vfinal avg v(VOUT) from=3u to=3.5u
 meas tran pfinal avg v(VPMP) from=3u to=3.5u
@@ -33,13 +33,14 @@ meas tran t90 when v(VPMP)=0.9*pfinal rise=1
 let slew = 0.8*pfinal/(t90 - t10)
 echo "VPMP final $&pfinal V, 10 to 90% slew $&slew V/s, 90% at $&t90 s"
 meas tran pmax max v(VPMP) from=100n to=3u
+meas tran pmin min v(VPMP) from=100n to=3u
 meas tran vmax max v(VOUT) from=100n to=3u
 meas tran t94 when v(VOUT)=0.94*vfinal rise=1
 meas tran tpg when v(PGOOD)=0.9 rise=1
 meas tran tlow when v(VOUT)=0.98*vfinal rise=last
 let wake = tlow - 100n
 echo "VOUT must stay under 1.02 x final: peak is checked below"
-echo "VOUT final $&vfinal V, peak $&vmax V, VPMP peak $&pmax V"
+echo "VOUT final $&vfinal V, peak $&vmax V, VPMP peak $&pmax V, VPMP lowest $&pmin V"
 echo "from EN: VOUT 94% at $&t94, PGOOD at $&tpg, within 2% for good after $&wake s"
 .endc
 .end
