@@ -6,8 +6,13 @@ xenp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=
 xenn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkickp kick enb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xkickn kick enb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpgp boost PGOOD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpgn boost PGOOD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpgp boost PGOOD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpgn boost PGOOD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* The start-up mirror supply is cut one gate after the tails, from pg_late.
+* Cut first, it leaves the pull-down alone for a moment and kicks VPMP up.
+xlatep pg_late boost VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlaten pg_late boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bias, about 5 uA at 1.8 V
 xbias_sw rtop enb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -52,23 +57,35 @@ xpre_dn gate preset pre_a VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 
 xpre_en pre_a EN pre_b VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpre_pg pre_b boost VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Start-up amplifier, on while PGOOD is low. It slews VPMP at about 3 V/us
-* and holds it near 1.15 V, set by the 3:1 pair, so VOUT lands close to its
-* final value without the pump's lag in the loop. The degeneration lets the
-* main amplifier pull that target up, so VOUT still crosses the PGOOD trip
-* where the pump is weak.
-xsu_tail1 su_src1 NBIAS su_sw VSS sky130_fd_pr__nfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xsu_tail2 su_src2 NBIAS su_sw VSS sky130_fd_pr__nfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* Start-up amplifier, on while PGOOD is low. It slews VPMP at about 3.4 V/us
+* and holds it near 1.15 V, set by the 2:1 pair, so VOUT approaches its
+* final value from below at no load. The degeneration is kept small, because
+* the divider's feed-forward makes FBI lead VOUT on the ramp and the main
+* amplifier then pushes the gate up, against the start-up target.
+xsu_tail1 su_src1 NBIAS su_sw VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsu_tail2 su_src2 NBIAS su_sw VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsu_sw su_sw boost VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsu_in1 su_mirror VPMP su_src1 VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xsu_in2 gate VREF su_src2 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsu_deg su_src1 su_src2 VSS sky130_fd_pr__res_high_po w=0.35 l=8.8
-xsu_mir1 su_mirror su_mirror su_supply VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsu_mir2 gate su_mirror su_supply VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsu_in1 su_mirror VPMP su_src1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsu_in2 su_load VREF su_src2 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsu_deg su_src1 su_src2 VSS sky130_fd_pr__res_high_po w=0.35 l=2
+
+* mirror wide for headroom at 1.62 V
+xsu_mir1 su_mirror su_mirror su_supply VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xsu_mir2 gate su_mirror su_supply VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* Turn the reference side around through an NMOS mirror, so that the pull-down
+* can take the pass gate to 0.1 V, below the pair's own source.
+xsu_load su_load su_load su_supply VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xsu_turn su_turn su_load su_supply VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xsu_turn_n su_turn su_turn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsu_sink gate su_turn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* hold the sink off after hand-over
+xsu_turn_off su_turn pg_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * The mirror's supply is switched rather than its gate pulled up, because a
 * pulled-up mirror node feeds the pass gate backwards through the pair.
-xsu_hdr su_supply PGOOD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsu_hdr su_supply pg_late VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * The preset pulls the Miller capacitor down while the VPMP decoupling is
 * still depleted, which would drive VPMP about 0.1 V negative. An edge of the
