@@ -48,7 +48,7 @@ Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capaci
 | VOUT shift from the well parasitics at 85 C, local and output ties | (printed) | -0.015 and -0.009 mV | 0.059 and -0.075 mV | 0.000 and -0.005 mV | parasitic |
 | peak PNP collector current during wake-up at 85 C, local and output ties | (printed) | 132 and 160 uA | 195 and 336 uA | 108 and 158 uA | parasitic |
 
-The parasitic bench runs at 85 C at every corner's process and supply. The well parasitics move the settled output by less than 0.1 mV, but the vertical PNPs carry up to 336 uA into the substrate during wake-up, most with every n-well on VOUT, so the product keeps the local ties. The undershoot misses its limit at every corner, because the regulator's output impedance at VPMP is still about twice the 80 Ohm budget. It stays on the pending list. The real-number model, the sequencer's own testbench, reset test and flow, and the layout are not built yet, so their rows are open too.
+The parasitic bench runs at 85 C at every corner's process and supply. The well parasitics move the settled output by less than 0.1 mV, but the vertical PNPs carry up to 336 uA into the substrate during wake-up, more with every n-well on VOUT than with the product's local ties. The undershoot misses its limit at every corner, because the regulator's output impedance at VPMP is still about twice the 80 Ohm budget. It stays on the pending list. The real-number model, the sequencer's own testbench, reset test and flow, and the layout are not built yet, so their rows are open too.
 
 The pump cell alone, driven by ideal clocks at the regulated VPMP, gives the following (`make sizing`, schematic, 60 pF on VOUT, loads including the 10 uA divider).
 
