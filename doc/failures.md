@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what failed, its cause and the fix. Figures are from schematic simulations with the well parasitics in place.
+Each note gives what failed, its cause and the fix. Figures are from schematic simulations with the well parasitics in place, either from the block testbenches in `benches/blocks/` or, where a note speaks of the macro, from the benches of `signoff/hemp.toml` (wake, vout, steady, loadstep) at the corner it names.
 
 ## Pump
 
