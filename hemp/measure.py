@@ -13,10 +13,11 @@ class MeasureError(Exception):
 
 # Reading
 
-def read_wrdata(path, names):
+def read_wrdata(path, names=None):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns {name: array} for 'time' and every name asked for; a column v(x) answers to x.
+    Returns {name: array} for 'time' and every name asked for, or for every column where names is
+    None; a column v(x) answers to x.
     """
     path = Path(path)
     if not path.is_file():
@@ -40,6 +41,8 @@ def read_wrdata(path, names):
     time = columns["time"]
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not increase")
+    if names is None:
+        names = header[1:]
     missing = [name for name in names if column_name(name) not in columns]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)}")

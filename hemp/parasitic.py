@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hemp.measure import MeasureError, column_name, crossings, mean_over, read_wrdata, worst
+from hemp.measure import MeasureError, crossings, mean_over, read_wrdata, worst
 
 FINAL_WINDOW = 0.5e-6
 TIES = ("local", "output")
@@ -22,9 +22,10 @@ def main():
     print(f"reading {folder / 'parasitic.txt'}")
     names = ["en"] + [f"vout_{tie}{bare}" for tie in TIES for bare in ("", "_bare")]
     try:
-        wave = read_wrdata(folder / "parasitic.txt", names)
-        header = (folder / "parasitic.txt").read_text().split("\n", 1)[0].lower().split()
-        whole = read_wrdata(folder / "parasitic.txt", [column_name(name) for name in header[1:]])
+        wave = read_wrdata(folder / "parasitic.txt")
+        missing = [name for name in names if name not in wave]
+        if missing:
+            raise MeasureError(f"no column {', '.join(missing)}")
         time = wave["time"]
         falls = crossings(time, wave["en"], vdd / 2, False)
         if not falls:
@@ -36,7 +37,7 @@ def main():
             print(f"vout_{tie}_v = {final:.5f}")
             print(f"vout_{tie}_bare_v = {bare:.5f}")
             print(f"shift_{tie}_mv = {(final - bare) * 1e3:.3f}")
-            columns = pnp_columns(whole, tie)
+            columns = pnp_columns(wave, tie)
             if len(columns) != 16:
                 raise MeasureError(f"{len(columns)} PNP collector currents for the {tie} ties, not 16")
             peaks = {name: float(np.max(np.abs(values))) for name, values in columns.items()}

@@ -7,6 +7,8 @@ import numpy as np
 import pytest
 
 from hemp import wake
+from waves import write_wrdata
+
 from hemp.measure import (MeasureError, efficiency, load_step, read_wrdata, ripple, wake_time, worst)
 
 CASES = Path(__file__).parent / "cases"
@@ -27,12 +29,6 @@ def rc_wave(disable=True, end=5e-6, step=1e-9):
     if disable:
         vout = np.where(time > T_OFF, vout * np.exp(-(time - T_OFF) / 0.1e-6), vout)
     return time, en, vout
-
-
-def write_wave(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
 
 
 # wake-up time
@@ -104,7 +100,7 @@ def test_missing_file_fails(tmp_path):
 def test_missing_column_fails(tmp_path):
     print("a waveform without a column asked for must fail")
     time, en, vout = rc_wave()
-    write_wave(tmp_path / "wake.txt", {"time": time[:100], "en": en[:100]})
+    write_wrdata(tmp_path / "wake.txt", {"time": time[:100], "en": en[:100]})
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "wake.txt", ["en", "vout"])
 
@@ -124,7 +120,7 @@ def sequence_wave(ready_clocks=17.5):
 
 def test_sequence_passes(tmp_path, monkeypatch, capsys):
     print("a clean wake-up sequence must give function_ok = 1")
-    write_wave(tmp_path / "wake.txt", sequence_wave())
+    write_wrdata(tmp_path / "wake.txt", sequence_wave())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert wake.main() == 0
@@ -135,7 +131,7 @@ def test_sequence_passes(tmp_path, monkeypatch, capsys):
 
 def test_early_ready_fails(tmp_path, monkeypatch, capsys):
     print("READY after 8 clocks of PGOOD must give function_ok = 0")
-    write_wave(tmp_path / "wake.txt", sequence_wave(ready_clocks=8))
+    write_wrdata(tmp_path / "wake.txt", sequence_wave(ready_clocks=8))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert wake.main() == 0
     assert "function_ok = 0" in capsys.readouterr().out
@@ -146,7 +142,7 @@ def test_no_discharge_fails(tmp_path, monkeypatch, capsys):
     wave = sequence_wave()
     time, _, vout = rc_wave(disable=False)
     wave["vout"] = vout
-    write_wave(tmp_path / "wake.txt", wave)
+    write_wrdata(tmp_path / "wake.txt", wave)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert wake.main() == 0
     assert "function_ok = 0" in capsys.readouterr().out

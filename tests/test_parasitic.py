@@ -5,6 +5,8 @@ import re
 import numpy as np
 import pytest
 
+from waves import write_wrdata
+
 from hemp import parasitic
 
 DEVICES = [f"xq{cell}{stage}{side}" for cell in "ab" for stage in "12" for side in "ab"]
@@ -23,9 +25,7 @@ def write(folder, peaks, drop_one=False):
                 columns[f"@q.x{tie}.xpump.{device}.{emitter}[ic]"] = -peak * np.exp(-((time - 1e-6) / 0.1e-6) ** 2)
     if drop_one:
         columns.pop(f"@q.xlocal.xpump.{DEVICES[0]}.qdrain[ic]")
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    (folder / "parasitic.txt").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows))
+    write_wrdata(folder / "parasitic.txt", columns)
 
 
 def figure(out, name):

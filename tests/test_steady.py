@@ -5,6 +5,8 @@ import re
 import numpy as np
 import pytest
 
+from waves import write_wrdata
+
 from hemp import steady
 from hemp.steady import SWITCHES
 
@@ -24,9 +26,7 @@ def write(folder, back_peak=0.0, rows=None):
         if index == 5:
             current = current + back_peak * (phase > 0.9)
         columns[name] = current
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])[: rows or None]
-    (folder / "steady.txt").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in data))
+    write_wrdata(folder / "steady.txt", columns, rows)
 
 
 def figures(folder, monkeypatch, capsys):
