@@ -92,6 +92,7 @@ the fix taken into the design and the run that covers it. No requirement was eas
        Z_VPMP is at least 1/gm, 110 to 160 Ohm over the load step. The undershoot then reaches
        119 to 140 mV.
      - serious
-     - Open for Z_VPMP, which is still 140 to 200 Ohm at 1 MHz in the regulator's own testbench.
+     - Open for Z_VPMP, which is still 140 to 200 Ohm at 1 MHz in the schematic testbench
+       ``benches/blocks/ldo_stab.sp``.
        No fast local loop is built yet. The macro's load step is measured directly instead.
      - undershoot row at every corner.
