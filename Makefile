@@ -4,21 +4,31 @@ SIGNOFF ?= signoff
 CONFIG := signoff/hemp.toml
 PYTHON ?= python3
 
-.PHONY: all rtl test pytest signoff wake sizing tables clean
+.PHONY: all rtl layout picture test pytest signoff wake sizing tables clean block blocks switches crossings mismatch
 
 all: rtl
 
 # compile the sequencer for co-simulation
-rtl: build/rtl/hemp_seq.vvp build/rtl/hemp_seq_x4.vvp
+rtl: build/rtl/hemp_seq.vvp build/rtl/hemp_seq_x2.vvp
 
 build/rtl/hemp_seq.vvp: rtl/hemp_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# four sequencers in one Icarus run, for the parasitic bench
-build/rtl/hemp_seq_x4.vvp: benches/hemp_seq_x4.sv rtl/hemp_seq.sv
+# two sequencers in one Icarus run, for each parasitic deck
+build/rtl/hemp_seq_x2.vvp: benches/hemp_seq_x2.sv rtl/hemp_seq.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -s hemp_seq_x4 -o $@ $^
+	iverilog -g2012 -s hemp_seq_x2 -o $@ $^
+
+# pump cell pair, drawn by its script
+layout: build/gds/cp_pair.gds
+
+build/gds/cp_pair.gds: layout/cp_pair.py
+	$(PYTHON) layout/cp_pair.py
+
+# doc/cp_pair.png is generated here and committed; it needs KLayout's Python module
+picture: layout
+	$${PYTHON_EXE:-python3} layout/png.py
 
 # unit tests, then the whole sign-off
 test: rtl pytest signoff
@@ -26,12 +36,38 @@ test: rtl pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/cellpair.toml
 
 # wake bench at the typical corner
-wake: rtl
+wake: rtl layout
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt
+
+# block testbenches, each in build/blocks/BENCH-CORNER
+# A deck gets its models, .temp and supply parameter by `.include header.spice`,
+# which hemp/blocks.py writes into the run folder from $PDK_ROOT and CORNER.
+BENCH ?= ldo_stab
+CORNER ?= tt
+BLOCK_BENCHES := $(sort $(basename $(notdir $(wildcard benches/blocks/*.sp))))
+
+block:
+	$(PYTHON) -m hemp.blocks $(BENCH) --corner $(CORNER)
+
+blocks:
+	$(PYTHON) -m hemp.blocks $(BLOCK_BENCHES) --corner $(CORNER)
+
+# forward and reverse charge through the PMOS switches, pump clocked by clkgen
+switches:
+	$(PYTHON) -m hemp.blocks pump_clocked --corner $(CORNER)
+	$(PYTHON) -m hemp.switches build/blocks/pump_clocked-$(CORNER)
+
+# runs outside CI, two cores at a time; ARGS narrows them (see --help)
+crossings: rtl layout
+	$(PYTHON) -m hemp.crossings $(ARGS)
+
+mismatch: rtl layout
+	$(PYTHON) -m hemp.mismatch $(ARGS)
 
 # sizing tables and the pump's Rout report
 tables:

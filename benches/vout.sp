@@ -11,6 +11,8 @@ xsequencer vdd power_on clkseq en pgood discharge drive_en ready hemp_sequencer
 xload vout hemp_load
 
 * Each mean is taken over 25 whole clock periods, after the wake-up and after the step.
+* At slow_cold both windows read within 4 mV of the value that VOUT settles to
+* 2 us later, a fifteenth of the 3% window.
 .control
 set num_threads=1
 save v(vout)

@@ -3,7 +3,11 @@ HEMP design review
 
 The plan was reviewed before design work by reviewers who had not written it. They had the
 requirements and the plan only, worked concrete cases through it by hand, and reported the faults
-that they could show. A second reading of the plan added R10 and R11. The table keeps each fault,
+that they could show. A second reading of the plan added R10 and R11. The landed first circuit was
+then read block by block and its benches were run on a clean clone, which gave R12 to R18. The
+changed regulator (a five-transistor OTA and a fast inner loop) was written up in the regulator
+section of the documents and reviewed before sizing by a reviewer who had not written it, working
+cases by hand and with device sweeps of the PDK, which gave R19 to R26. The table keeps each fault,
 the fix taken into the design and the run that covers it. No requirement was eased.
 
 .. list-table::
@@ -92,7 +96,124 @@ the fix taken into the design and the run that covers it. No requirement was eas
        Z_VPMP is at least 1/gm, 110 to 160 Ohm over the load step. The undershoot then reaches
        119 to 140 mV.
      - serious
-     - Open for Z_VPMP, which is still 140 to 200 Ohm at 1 MHz in the schematic testbench
+     - A fast inner loop holds VPMP (R12). Z_VPMP is now 43 to 76 Ohm up to 1 MHz in
        ``benches/blocks/ldo_stab.sp``.
-       No fast local loop is built yet. The macro's load step is measured directly instead.
-     - undershoot row at every corner.
+     - undershoot row at every corner; ``make block BENCH=ldo_stab``.
+   * - R12
+     - The 10 to 100 uA load step dips 130, 160 and 130 mV (tt, slow_cold, fast_hot) against
+       120 mV, because Z_VPMP is 140 to 200 Ohm at 1 MHz against 80 Ohm.
+     - serious
+     - A fast inner loop (a folded flipped voltage follower whose pass device mirrors the fold
+       current 80 times) holds VPMP. Z_VPMP is 43 to 76 Ohm up to 1 MHz, and the step dips
+       85, 110 and 78 mV (tt, slow_cold, fast_hot) with the extracted pair.
+     - undershoot row at every corner; ``make block BENCH=ldo_stab`` (Z_VPMP against
+       frequency); ``make block BENCH=ldo_inner`` (inner loop); stab at 0 and 100 uA.
+   * - R13
+     - The regulator's amplifier was a nine-transistor current-mirror OTA, where the
+       specification names a five-transistor OTA, because a standard-threshold diode load left
+       the pair no drain voltage at slow_cold.
+     - serious
+     - The main amplifier is a five-transistor OTA with a low-threshold PMOS mirror. It drives
+       only the inner loop's reference through a level shift, so its output never has to reach
+       the pass gate's level.
+     - the regulator's netlist; wake, stab and shutdown rows.
+   * - R14
+     - The cross-coupled gate clamps sit in the pumped n-wells with no vertical PNPs, though
+       their drains rise above the well on boost edges.
+     - serious
+     - Every clamp carries its own ``well_par`` with its 2.4 um2 emitter areas, and the boosted
+       gate nodes are ports of the cell so that the PNPs sit outside the drawn core.
+     - parasitic benches for both n-well ties.
+   * - R15
+     - The block testbenches loaded the PDK from a fixed install path, so they failed where
+       PDK_ROOT differs.
+     - minor
+     - Every block deck includes a header that ``make block`` writes from ``$PDK_ROOT`` and the
+       corner name.
+     - ``make blocks``.
+   * - R16
+     - CI took 44 minutes on 8 cores against an aim of 30, and the parasitic deck held four
+       macros in one run.
+     - minor
+     - The parasitic bench is split by n-well tie into two decks of two macros each.
+     - CI wall time, recorded in the README.
+   * - R17
+     - The steady bench's reverse charge through the PMOS switches (4.4 pC per period) was the
+       forward charge. A deck in which the switch conducts in a known direction shows that
+       ngspice gives the kit device's ``[id]`` as a magnitude in both directions, so the figure
+       summed both.
+     - serious
+     - The direction is taken from the sign of ``[vds]``, and forward and reverse charge are
+       printed apart. The pump is clocked by the transistor clock generator, so dead time on
+       the flying clocks would show. Reverse charge is 0.0006, 0.0000 and 0.0046 pC per period
+       against 4.40 pC forward (tt, slow_cold, fast_hot, schematic).
+     - ``make block BENCH=pmos_sign``; ``make switches`` at every corner;
+       ``tests/test_switches.py``.
+   * - R18
+     - At slow_cold the benches read VOUT before it had settled (no-load mean 3.318 V over 2.0
+       to 2.5 us against 3.295 V settled).
+     - minor
+     - The tail is the closed-loop pole that the divider's feed-forward zero leaves in VOUT,
+       with the time constant of the upper string and that capacitor (0.4 us at tt, 0.5 us at
+       slow_cold). A smaller capacitor shortens it but raises the slow_cold undershoot past its
+       limit, so the capacitor stays. PGOOD, and with it the regulator's hand-over, comes
+       from a 500 ns filter on PGT, once VOUT has nearly stopped ramping, so VOUT is near its
+       final value when the outer loop takes it. Every window starts after its figure has
+       settled at slow_cold.
+     - vout and steady benches at slow_cold.
+   * - R19
+     - The pole at the pass gate is the pass device's transit frequency over N, which at the
+       first design point (N = 100, 210 uA) lies at 4.9 MHz, below the 7.4 MHz inner
+       crossover, so the inner loop has 31 degrees at 210 uA and 4 degrees with the clocks held.
+     - serious
+     - N (80) and C_VPMP (about 440 pF) are chosen so that N^2 gm1 stays under half the pass
+       device's transit frequency times C_VPMP. A load of about 200 uA on VPMP while the clocks
+       are held keeps the margin there. The inner loop keeps at least 53 degrees.
+     - ``make block BENCH=ldo_inner`` at 0, 210 and 520 uA at every corner.
+   * - R20
+     - gm1 of the inner loop's follower was taken from a weak-inversion figure, twice the
+       kit's, so Z_VPMP reaches 114 to 740 Ohm at the first design point.
+     - serious
+     - gm1 is taken from kit sweeps, and N gm1 of at least 12.5 mS is required at 520 uA and
+       fast_hot.
+     - ``make block BENCH=ldo_stab`` at every corner; undershoot row.
+   * - R21
+     - Cutting a start-up boost of the fold current at PGOOD drops VPMP by 64 to 156 mV, so the
+       100 uA target falls to 3.03 to 3.11 V and PGOOD can chatter.
+     - serious
+     - Nothing in the inner loop is switched by PGOOD. The slew boost on X is driven by a
+       replica of M1, so it turns off by itself once VPMP reaches its target.
+     - wake bench at every corner (PGOOD and READY stay high after their first rise).
+   * - R22
+     - The start-up slew is limited by the OTA output node, which a 10 uA tail charges at
+       1.25 V/us, so the wake-up takes 1.9 to 2.0 us.
+     - serious
+     - The start-up amplifier has a tail of about 60 uA with a degenerated pair, so it slews
+       the node fast while its loop stays slow.
+     - wake_time row at every corner.
+   * - R23
+     - The pass gate cannot reach 0.6 V at slow_cold and 520 uA with a practical width; at
+       500 um it sits at 0.42 V, which leaves the cascode and sink 0.41 V.
+     - minor
+     - The headroom table is corrected and the cascode and sink are sized for it.
+     - ``make block BENCH=ldo_inner`` at slow_cold, 520 uA.
+   * - R24
+     - A 2:1 start-up pair sets VPMP near 1.19 V, not 1.15 V, so VOUT heads for 3.51 V at no
+       load before the hand-over.
+     - minor
+     - The start-up target is a res_high_po tap of VREF, switched in only while PGOOD is low.
+     - vout bench at every corner (no-load VOUT approaches 3.3 V from below).
+   * - R25
+     - The start-up loop had no stability check, and its crossover came within a factor of two
+       of the inner loop's.
+     - minor
+     - The start-up pair is degenerated so its crossover stays at 2.4 to 3.9 MHz, and its loop
+       gain is shown with PGOOD low.
+     - ``make block BENCH=ldo_startup``.
+   * - R26
+     - The regulator's current table left out the cascode bias and took a fold current below
+       what R19 and R20 need.
+     - minor
+     - The table is redone (34 uA at tt and 44 uA at fast_hot, start-up amplifier off), and
+       efficiency is checked at fast_hot.
+     - efficiency row at fast_hot.

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from hemp.measure import MeasureError, load_step, read_wrdata
+from hemp.measure import MeasureError, load_step, raw_dip, read_wrdata
 
 CLOCK_PERIOD = 20e-9
 # the load steps at t_step of the loadstep deck
@@ -17,10 +17,12 @@ def main():
     try:
         wave = read_wrdata(folder / "loadstep.txt", ["vout"])
         undershoot, settle, ringing = load_step(wave["time"], wave["vout"], STEP_TIME, CLOCK_PERIOD)
+        dip = raw_dip(wave["time"], wave["vout"], STEP_TIME, CLOCK_PERIOD)
     except MeasureError as error:
         print(f"load step measurement failed: {error}")
         return 1
     print(f"undershoot_mv = {undershoot * 1e3:.3f}")
+    print(f"undershoot_raw_mv = {dip * 1e3:.3f}")
     print(f"settle_us = {settle * 1e6:.4f}")
     print(f"ringing_mv = {ringing * 1e3:.3f}")
     return 0

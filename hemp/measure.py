@@ -161,6 +161,15 @@ def load_step(time, vout, step, period, window=5e-6, band=0.01, tail=1e-6):
     return float(undershoot), float(settle), float(ringing)
 
 
+def raw_dip(time, vout, step, period, window=5e-6):
+    """VOUT's mean over the ten periods before a load step less its lowest sample in the window after it."""
+    if step + window > time[-1]:
+        raise MeasureError("the run ends before the window after the load step")
+    before = period_means(time, vout, step - 10 * period, period, 10).mean()
+    after = (time >= step) & (time <= step + window)
+    return float(before - vout[after].min())
+
+
 # Worst of several
 
 def worst(values, largest=True):

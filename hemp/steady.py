@@ -4,13 +4,10 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from hemp.measure import MeasureError, efficiency, mean_over, read_wrdata, ripple
+from hemp.measure import MeasureError, efficiency, read_wrdata, ripple
 
 CLOCK_PERIOD = 20e-9
 PERIODS = 20
-SWITCHES = [f"back_{cell}{stage}{side}" for cell in "ab" for stage in "12" for side in "ab"]
 
 
 def main():
@@ -18,22 +15,18 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     print(f"reading {folder / 'steady.txt'} at VDD = {vdd} V")
     try:
-        wave = read_wrdata(folder / "steady.txt", ["vout", "ivdd", "iload", *SWITCHES])
+        wave = read_wrdata(folder / "steady.txt", ["vout", "ivdd", "iload"])
         time = wave["time"]
         # end the window on the last whole clock period of the run
         stop = (time[-1] // CLOCK_PERIOD) * CLOCK_PERIOD
         swing = ripple(time, wave["vout"], stop, CLOCK_PERIOD, PERIODS)
         ratio, supply = efficiency(time, wave["vout"], wave["iload"], vdd, wave["ivdd"], stop, CLOCK_PERIOD, PERIODS)
-        # charge that flows back from each stage output into a flying node, per clock period
-        start = stop - PERIODS * CLOCK_PERIOD
-        back = sum(mean_over(time, np.maximum(wave[name], 0), start, stop) for name in SWITCHES) * CLOCK_PERIOD
     except MeasureError as error:
         print(f"steady measurement failed: {error}")
         return 1
     print(f"ripple_mv = {swing * 1e3:.3f}")
     print(f"efficiency_pct = {ratio * 100:.3f}")
     print(f"supply_mw = {supply * 1e3:.4f}")
-    print(f"reverse_charge_pc = {back * 1e12:.4f}")
     return 0
 
 

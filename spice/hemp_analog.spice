@@ -9,7 +9,7 @@
 * every block but the pump
 .subckt hemp_core VDD VSS CLK EN VREF VOUT FBD FBI PGOOD DISCHARGE DRIVE_EN CLKSEQ VPMP
 + A_FLY A_FLYN A_GATE A_GATEN B_FLY B_FLYN B_GATE B_GATEN
-xldo VDD VSS VREF FBI EN PGOOD VPMP NBIAS ldo
+xldo VDD VSS VREF FBI EN PGOOD DRIVE_EN VPMP NBIAS ldo
 xpgcomp VDD VSS VREF PGT NBIAS EN PGOOD pgcomp
 xfbdiv VOUT FBD PGT VSS fbdiv
 xclkgen VDD VPMP VSS CLK EN DRIVE_EN CLKSEQ A_FLY A_FLYN A_GATE A_GATEN B_FLY B_FLYN B_GATE B_GATEN clkgen

@@ -1,103 +1,43 @@
 * pump supply regulator
-.subckt ldo VDD VSS VREF FBI EN PGOOD VPMP NBIAS
 
-* enable and boost logic
-xenp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xenn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkickp kick enb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xkickn kick enb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpgp boost PGOOD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpgn boost PGOOD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* inner loop and pass device
+* GATE is the pass gate, joined to X in the regulator. The inner-loop testbench
+* keeps them apart to break the loop there.
+.subckt ldo_follower VDD VSS EN DRIVE_EN VC VPMP X GATE NBIAS CASC BOOST
 
-* The start-up mirror supply is cut one gate after the tails, from pg_late.
-* Cut first, it leaves the pull-down alone for a moment and kicks VPMP up.
-xlatep pg_late boost VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlaten pg_late boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* M1, low threshold and wide, for a gm/ID near 15 at 15 to 30 uA
+xm1 fold VC VPMP VPMP sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* bias, about 5 uA at 1.8 V
-xbias_sw rtop enb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbias_r rtop NBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=230
-xbias_ref NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias_clr NBIAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* fold sink Ib2, 4.5 times the bias, long for output resistance
+xsink fold NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=18.0 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
-* OTA tail, 1.7 uA
-xtail tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cascode, wide so that its source sits near 0.25 V
+xcasc X CASC fold VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* input pair and loads wide for weak inversion, to fit 1.62 V at slow_cold
-xin1 load1 FBI tail VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xin2 load2 VREF tail VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* mirror diode and pass, 1:80
+xdiode X X VDD VDD sky130_fd_pr__pfet_01v8 w=4.375 l=0.5 ad=1.2687 as=1.2687 pd=9.33 ps=9.33
+xpass VPMP GATE VDD VDD sky130_fd_pr__pfet_01v8 w=350.0 l=0.5 ad=101.5 as=101.5 pd=700.58 ps=700.58
 
-* Both sides are mirrored to the pass gate, so that the output can swing to
-* within 0.1 V of either rail. The pass gate sits near 0.5 V at slow_cold.
-xload1 load1 load1 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xload2 load2 load2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsource gate load1 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xturn turn load2 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xturn_n turn turn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink gate turn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Slew boost. A 1/8 replica of M1 pulls BOOST low while M1 conducts. When
+* VPMP lags VC, M1 is cut off, BOOST rises and a sink on X of about 100 uA
+* turns the pass fully on. VPMP then keeps up with O on the start-up ramp, so O
+* does not wind up ahead of it and VPMP does not overshoot.
+xrep_m1 rep VC VPMP VPMP sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrep_diode rep rep VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrep_mirror BOOST rep VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xboost_up BOOST VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xboost_sw X BOOST boost_a VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xboost_sink boost_a NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* pass device, wide for weak-inversion gm
-xpass VPMP gate VDD VDD sky130_fd_pr__pfet_01v8 w=1000 l=0.5 ad=290 as=290 pd=2000.58 ps=2000.58
+* Load VPMP with about 200 uA while the pump clocks are held, so that the
+* mirror diode keeps enough current for the X pole.
+xheld_inp drive_b DRIVE_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xheld_inn drive_b DRIVE_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xheld_r VPMP held_a VSS sky130_fd_pr__res_high_po w=0.35 l=4.5
+xheld_en held_a EN held_b VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xheld_dr held_b drive_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Miller compensation with zero
-xcomp_r gate comp VSS sky130_fd_pr__res_high_po w=1 l=5
-xcomp_c1 comp VPMP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcomp_c2 comp VPMP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcomp_c3 comp VPMP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* Pass gate preset. A 1/2400 replica of the pass, against a 0.13 uA sink,
-* pulls the gate down until the pass carries about 300 uA, so VPMP has started
-* before the pump clocks run. It only pulls down and is off once PGOOD is high.
-xrep rep gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrep_sink rep NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrep_clr rep enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpre_p preset rep VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpre_n preset rep VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpre_dn gate preset pre_a VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpre_en pre_a EN pre_b VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpre_pg pre_b boost VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Start-up amplifier, on while PGOOD is low. It slews VPMP at about 3.4 V/us
-* and holds it near 1.15 V, set by the 2:1 pair, so VOUT approaches its
-* final value from below at no load. The degeneration is kept small, because
-* the divider's feed-forward makes FBI lead VOUT on the ramp and the main
-* amplifier then pushes the gate up, against the start-up target.
-xsu_tail1 su_src1 NBIAS su_sw VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xsu_tail2 su_src2 NBIAS su_sw VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xsu_sw su_sw boost VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsu_in1 su_mirror VPMP su_src1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsu_in2 su_load VREF su_src2 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsu_deg su_src1 su_src2 VSS sky130_fd_pr__res_high_po w=0.35 l=2
-
-* mirror wide for headroom at 1.62 V
-xsu_mir1 su_mirror su_mirror su_supply VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xsu_mir2 gate su_mirror su_supply VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-
-* Turn the reference side around through an NMOS mirror, so that the pull-down
-* can take the pass gate to 0.1 V, below the pair's own source.
-xsu_load su_load su_load su_supply VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xsu_turn su_turn su_load su_supply VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xsu_turn_n su_turn su_turn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsu_sink gate su_turn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* hold the sink off after hand-over
-xsu_turn_off su_turn pg_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* The mirror's supply is switched rather than its gate pulled up, because a
-* pulled-up mirror node feeds the pass gate backwards through the pair.
-xsu_hdr su_supply pg_late VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-
-* The preset pulls the Miller capacitor down while the VPMP decoupling is
-* still depleted, which would drive VPMP about 0.1 V negative. An edge of the
-* same charge from the enable is coupled in to cancel it.
-xkick_c1 kick VPMP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xkick_c2 kick VPMP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* disable state
-xgate_up gate EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvpmp_dn VPMP enb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* VPMP decoupling, about 100 pF
+* VPMP decoupling, about 450 pF
 xdecap1 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
 xdecap2 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
 xdecap3 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
@@ -110,5 +50,132 @@ xdecap9 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=2
 xdecap10 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
 xdecap11 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
 xdecap12 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap13 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap14 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap15 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap16 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap17 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap18 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap19 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap20 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap21 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap22 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap23 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap24 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap25 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap26 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap27 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap28 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap29 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap30 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap31 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap32 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap33 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap34 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap35 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap36 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap37 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap38 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap39 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap40 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap41 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap42 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap43 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap44 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap45 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap46 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap47 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap48 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap49 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap50 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap51 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xdecap52 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+
+.ends ldo_follower
+
+.subckt ldo_control VDD VSS VREF FBI EN PGOOD VPMP NBIAS VC casc
+
+* enable, and start = EN and not PGOOD
+xenp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstart_p1 start_a PGOOD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_p2 start enb start_a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_n1 start PGOOD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstart_n2 start enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bias, about 5 uA at 1.8 V
+* The string is tapped 50 kOhm above NBIAS for the cascode gate, which puts the
+* fold node near 0.25 V at no extra current.
+xbias_sw rtop enb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias_r1 rtop casc VSS sky130_fd_pr__res_high_po w=0.35 l=180
+xbias_r2 casc NBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xbias_ref NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias_clr NBIAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* main amplifier, five transistors
+* tail 2.5 uA, long for output resistance
+xtail tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* pair 20/1, weak inversion for gm and offset
+xin_ref mirror VREF tail VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xin_fb O FBI tail VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* Low-threshold mirror keeps the pair's drains above the tail at 1.62 V and
+* -40 C. It is 2 um long to hold its leakage to O in shutdown under 20 nA.
+xmir_d mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmir_o O mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* outer-loop dominant pole, about 8 pF
+xco1 O VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xco2 O VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* level shift VC = O - Vgs, 2 uA sink
+* The follower sits in its own p-well over deep n-well, with its body on VC.
+* With its body on VSS, O came within 0.11 V of VDD at ff, 1.62 V and 85 C,
+* and the OTA's mirror lost its gain there. Its well junctions are not
+* modelled, as for the regulator's other wells.
+xshift VDD O VC VC sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xshift_sink VC NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=3 ad=0.696 as=0.696 pd=5.18 ps=5.18
+
+* start-up target, 0.98 VREF
+xtap_r1 VREF tap VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xtap_r2 tap tap_a VSS sky130_fd_pr__res_high_po w=0.35 l=320
+xtap_r3 tap_a tap_b VSS sky130_fd_pr__res_high_po w=0.35 l=320
+xtap_r4 tap_b tap_c VSS sky130_fd_pr__res_high_po w=0.35 l=320
+xtap_sw tap_c start VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Start-up amplifier, on while PGOOD is low. Its 60 uA tail slews O at about
+* 7 V/us, and its degeneration keeps its loop under the inner one.
+
+xsu_tail1 su_src1 NBIAS su_sw VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xsu_tail2 su_src2 NBIAS su_sw VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xsu_sw su_sw start VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsu_in_ref su_mirror tap su_src1 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsu_in_fb O VPMP su_src2 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsu_deg su_src1 su_src2 VSS sky130_fd_pr__res_high_po w=0.35 l=4
+xsu_mir_d su_mirror su_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsu_mir_o O su_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsu_off su_mirror start VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Pull the pair's sources to VDD once PGOOD is high. Left floating, they charge
+* slowly through the pair and draw a decaying current from O for microseconds.
+xsu_off1 su_src1 start VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsu_off2 su_src2 start VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* disable state
+xo_dn O enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvc_dn VC enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends ldo_control
+
+.subckt ldo VDD VSS VREF FBI EN PGOOD DRIVE_EN VPMP NBIAS
+xcontrol VDD VSS VREF FBI EN PGOOD VPMP NBIAS VC casc ldo_control
+xinner VDD VSS EN DRIVE_EN VC VPMP X X NBIAS casc boost ldo_follower
+
+* disable state
+xenp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate_up X EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvpmp_dn VPMP enb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends ldo

@@ -5,9 +5,11 @@
 xtail tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * The divider's feed-forward capacitor makes PGT lead VOUT by about 350 ns
-* on the wake-up ramp. The same time constant here cancels that lead, so that
-* PGOOD does not rise while VOUT is still far below the trip.
-xfilt_r PGT pgt_filt VSS sky130_fd_pr__res_high_po w=0.35 l=350
+* on the wake-up ramp. The filter here is longer, about 500 ns, so that PGOOD,
+* and with it the regulator's hand-over, comes once VOUT has nearly stopped
+* ramping. An earlier hand-over left VOUT 3% low at slow_cold, from where it
+* crept up with the divider's time constant.
+xfilt_r PGT pgt_filt VSS sky130_fd_pr__res_high_po w=0.35 l=500
 xfilt_c VSS pgt_filt VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * input pair

@@ -1,6 +1,5 @@
 * switch junction capacitance check
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
+.include header.spice
 
 * same switch with and without drain junction, both off
 Vstep step 0 PULSE(0 1.2 1n 100p 100p 50n 100n)

@@ -1,12 +1,12 @@
 ldo load step 10 to 100 uA on a pump stand-in
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include header.spice
 .include ../../spice/ldo.spice
 .include ../../spice/pgcomp.spice
 .include ../../spice/fbdiv.spice
-.option temp=27
 
-vdd VDD 0 1.8
-ven EN 0 1.8
+vdd VDD 0 {supply}
+ven EN 0 {supply}
+vdrive DRIVE_EN 0 {supply}
 vref ref_src 0 1.2
 rref ref_src VREF 2k
 
@@ -18,7 +18,7 @@ bpump VPMP 0 i = 3*(v(open)-v(VOUT))/950 + 180u
 iload VOUT 0 pwl 0 10u 1u 10u 1.01u 100u 4u 100u 4.01u 10u
 
 xdiv VOUT FBD PGT 0 fbdiv
-xldo VDD 0 VREF FBD EN PGOOD VPMP NBIAS ldo
+xldo VDD 0 VREF FBD EN PGOOD DRIVE_EN VPMP NBIAS ldo
 xpg VDD 0 VREF PGT NBIAS EN PGOOD pgcomp
 
 .control

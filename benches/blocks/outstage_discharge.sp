@@ -1,12 +1,11 @@
 * outstage discharge and leakage
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.include header.spice
 .include ../../spice/outstage.spice
-.temp -40
 
-* 60 pF from 3.3 V, gate at the slow_cold VDD
+* 60 pF from 3.3 V, gate driven to VDD
 Xdis vdis dis 0 outstage
 Cload vdis 0 20p
-Vdis dis 0 PULSE(0 1.62 100n 100p 100p 10u 20u)
+Vdis dis 0 PULSE(0 {supply} 100n 100p 100p 10u 20u)
 .ic v(vdis)=3.3
 
 .control

@@ -1,7 +1,6 @@
-* outstage off leakage at fast_hot
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+* outstage off leakage
+.include header.spice
 .include ../../spice/outstage.spice
-.temp 85
 
 * VOUT held at 3.3 V, DISCHARGE low
 Vout vout 0 3.3

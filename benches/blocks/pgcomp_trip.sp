@@ -1,10 +1,9 @@
 pgcomp thresholds and decision time
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include header.spice
 .include ../../spice/pgcomp.spice
-.option temp=27
 
-vdd VDD 0 1.8
-ven EN 0 pwl 0 0 0.5u 0 0.5001u 1.8
+vdd VDD 0 {supply}
+ven EN 0 pwl 0 0 0.5u 0 0.5001u {supply}
 vref ref_src 0 1.2
 rref ref_src VREF 2k
 

@@ -1,8 +1,7 @@
-* clkgen testbench, typical corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* clkgen testbench
+.include header.spice
 .include ../../spice/clkgen.spice
-.option temp=27
-.param supply=1.8 pump=1.15
+.param pump=1.15
 .csparam vd={supply}
 .csparam vp={pump}
 
@@ -17,15 +16,20 @@ Vde de 0 pwl(0 0 40.5n 0 40.6n {supply} 247n {supply} 247.1n 0 263n 0 263.1n {su
 Xdut vdd vpmp 0 clk en de clkseq afly aflyn agate agaten bfly bflyn bgate bgaten clkgen
 
 * flying capacitor and boost loads, each through an ammeter
+* The far plate of a flying capacitor moves with its clock, so a driver sees
+* the drawn bottom plate (about 0.25 pF), the switch junctions and the charge
+* that its stage passes (about 1.4 pF at 110 uA). 6 pF to ground stands for
+* that with margin. 24 pF, the whole capacitor, leaves the slimmed drivers
+* short of a full swing at slow_cold.
 Cseq clkseq 0 20f
 Vla afly la 0
-Cla la 0 24p
+Cla la 0 6p
 Vlan aflyn lan 0
-Clan lan 0 24p
+Clan lan 0 6p
 Vlb bfly lb 0
-Clb lb 0 24p
+Clb lb 0 6p
 Vlbn bflyn lbn 0
-Clbn lbn 0 24p
+Clbn lbn 0 6p
 Vga agate ga 0
 Cga ga 0 2p
 Vgan agaten gan 0

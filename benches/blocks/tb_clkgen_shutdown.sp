@@ -1,8 +1,6 @@
-* clkgen shutdown current, fast corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+* clkgen shutdown current
+.include header.spice
 .include ../../spice/clkgen.spice
-.option temp=85
-.param supply=1.98
 
 * EN and DRIVE_EN low, CLK running, VPMP held at ground by the regulator
 Vdd vdd 0 {supply}

@@ -1,12 +1,18 @@
 # Design failures
 
-Each note gives what failed, its cause and the fix. Figures are from schematic simulations with the well parasitics in place, either from the block testbenches in `benches/blocks/` or, where a note speaks of the macro, from the benches of `signoff/hemp.toml` (wake, vout, steady, loadstep) at the corner it names.
+Each note gives what failed, its cause and the fix. Figures are from simulations with the well parasitics in place, either from the block testbenches in `benches/blocks/` (schematic) or, where a note speaks of the macro, from the benches of `signoff/hemp.toml` (wake, vout, steady, loadstep) at the corner it names. Macro figures are from the schematic pair up to the notes on the drawn pair, and from the extracted pair after them, as each note says.
 
 ## Pump
 
 **Switch width against plate current.** The first unit cell used 60 um switches. Rout was 896 Ohm at tt, but the plate and junction current from VPMP reached 218 uA at fast_hot, mostly from the switch junctions and gate capacitance on the pumped nodes. Both switches were trimmed to 50 um, which keeps Rout at 1.03 to 1.08 kOhm at slow_cold and brings that current to 191 uA (`make sizing`).
 
 **No n-well junction model.** The kit's combined library has no n-well to substrate diode, so a plain n-well could not use a kit subcircuit. `nwell_par` carries a copy of the kit's older ps2nw card at its typical values. Deep n-wells use the kit's ps2dn subcircuit.
+
+**Switch charge read as reverse.** The steady bench printed 4.4 pC per period as charge flowing back through the PMOS switches. A deck in which one switch conducts in a known direction (`make block BENCH=pmos_sign`) shows that ngspice gives `[id]` of the kit's pfet_g5v0d10v5 as a magnitude in both directions (+737 uA forward, +706 uA reverse), while `[vds]` keeps its sign. The old figure was therefore all the switch charge, nearly all of it forward. The direction is now taken from the sign of `[vds]`, and forward and reverse charge are printed apart (`make switches`).
+
+**Switch probes in the extracted pair.** In the sign-off runs the pair is simulated as extracted, and its devices are renumbered, so the steady bench's probes of the switch currents no longer existed and the bench lost its ripple and efficiency figures with them. The switch charge moved to a block testbench (`pump_clocked`), where the transistor clock generator drives the schematic pump at a fixed VPMP. The steady bench reads only VOUT, the VDD current and the load.
+
+**Probes of the boosted gates.** When the boosted gate nodes became ports of the cell, so that the clamps' PNPs could sit outside the drawn pair, the `pump_steady` testbench lost its probes of those nodes. They are now read at the pump's level (`xpump.a_ga1`).
 
 ## Clock generator
 
@@ -21,6 +27,8 @@ Each note gives what failed, its cause and the fix. Figures are from schematic s
 **Flying-clock drivers sized for the wrong load.** The flying-clock drivers were first sized for 1.5 ns edges into 24 pF to ground, with a final stage of 140 and 560 um. In the macro the flying capacitor's far plate moves with the driven one, so the driver sees far less, but the taper chain's own gate charge cost 314 uA from VPMP. Efficiency at tt was 18.4% in the steady bench. The chain was cut to a quarter of that width.
 
 **Drivers at low VPMP.** The flying clocks first swing fully at VPMP = 0.80 V at tt and 0.98 V at slow_cold. Low-threshold PMOS devices in the chain moved that to 0.88 V at slow_cold but brought PGOOD only 9 ns earlier, because the thick NMOS switches get no more than VPMP of gate drive anyway, and their leakage took fast_hot efficiency from 21.4% to about 20%. The standard-threshold chain was kept.
+
+**Clock testbench loaded with the whole flying capacitor.** The first `make crossings` run found `tb_clkgen` failing at slow_cold with low passives, and the same deck failed at slow_cold too. Its flying clocks still drove 24 pF to ground, the load that the first drivers were sized for. The slimmed drivers (above) reach less than 90% of VPMP into that load before the clock turns, so the gate clocks, which sense the flying clock, never fell. In the macro the far plate moves with its clock, and the macro wakes at both corners. The testbench now loads each flying clock with 6 pF, about three times the drawn bottom plate, junctions and transferred charge, and passes at every corner and crossing.
 
 ## Regulator and comparator
 
@@ -47,6 +55,22 @@ Each note gives what failed, its cause and the fix. Figures are from schematic s
 **Feed-forward capacitor and PGOOD.** With a 1.57 pF feed-forward capacitor across the upper divider string, the VOUT ramp coupled onto FBD and PGT, so PGOOD rose at VOUT = 2.17 V and the loop stalled the ramp. The capacitor was cut to 0.8 pF (zero near 950 kHz), which still keeps 60 degrees of margin at tt.
 
 **OTA mirror at slow_cold.** At ss and -40 C the 2/1 PMOS mirror needed about 1.24 V of source-gate voltage, so the input device had no drain-source voltage left, the OTA output railed low and VOUT went to 4.6 V. The mirror was widened to 16/1 so that it runs in weak inversion.
+
+**Undershoot with the OTA alone.** The first regulator held VPMP with its OTA and pass device only, so Z_VPMP was 140 to 200 Ohm at 1 MHz and the 10 to 100 uA step dipped 130 to 160 mV against 120 mV. A folded flipped voltage follower now holds VPMP inside the OTA's loop, with a 1:80 mirrored pass device, and Z_VPMP is 43 to 76 Ohm up to 1 MHz (`ldo_stab`). The design and its own review are in the regulator section of the documents.
+
+**Divider zero against the wake tail.** With the 1.8 pF feed-forward capacitor, VOUT settles its last part after PGOOD with the time constant of the upper string and that capacitor (0.4 us at tt, 0.5 us at slow_cold), because the loop holds FBD while VOUT follows through the capacitor. The wake took 1.94 us at slow_cold with the first drawn pair. A 0.72 pF capacitor cut it to 1.38 us but raised the slow_cold undershoot from 112 to 153 mV, because the same zero speeds the loop's answer to the step. A PGT filter of about 700 ns, which hands over later when VOUT is nearer its final value, gave 1.80 us but left the no-load VOUT at 3.327 V in the vout window, still falling. The 1.8 pF capacitor was kept. Once the level shift was mended (below), the hand-over at slow_cold pulled VPMP down to 1.137 V and the wake took 2.06 us, over its limit. A 500 ns filter on PGT hands over once VOUT has nearly stopped ramping, and the wake takes 1.48 us there, with the no-load vout window 4 mV above its settled value.
+
+**OTA output against VDD at a crossing.** `make crossings` found the outer loop gain at 12 dB, against 38 dB at the sign-off corners, at ff, 1.62 V and 85 C. The level shift's NMOS had its body on VSS, so body effect raised its Vgs to about 0.55 V, and O had to sit at 1.45 to 1.51 V, 0.11 to 0.17 V under VDD, where the OTA's mirror leaves saturation. VOUT still settled at 3.2475 V at 100 uA there. The follower now sits in its own p-well over deep n-well with its body on VC, which gives 32 dB there (`ldo_stab`), and the vout row at that crossing is kept in `signoff/hemp.toml`.
+
+## Layout of the cell pair
+
+**Flying-capacitor straps that coupled the phases.** The first drawn pair placed each stage's flying capacitors as a 2 x 7 checkerboard with metal5 straps across every row, so each phase's strap ran over the other phase's top plates. That put 249 fF between S1A and S1B (and between S2A and S2B). The extracted pair needed about 3% more VPMP, and the tt wake-up took 1.474 us against 0.795 us on the schematic (old regulator). Each stage is now one row of 14 capacitors in alternating phase, and each top plate reaches its metal5 bus through a finger over its own plate only. The coupling is below 5 fF, and narrower bottom-plate tabs (4 um) halved the FLY to FLYN coupling from 208 to 110 fF.
+
+**Estimates refused by LVS.** The unit cell carried its bottom-plate and wire capacitance as ideal capacitors, and LVS refuses a schematic that holds ideal elements. The estimates were dropped, because every simulation now uses the extracted pair. A `--schematic` run of the pair therefore carries no plate or wire capacitance.
+
+**Well capacitance counted twice.** Magic extracts the n-well and deep n-well capacitance to substrate of the drawn pair (about 117 fF for each PMOS well and 108 fF for each deep well), and `nwell_par` in the level above carries the same junction again. The kit's deep n-well diode can't be split into its current and its capacitance, so this is left as it is. It adds about 0.1 pF to MID, VOUT and VPMP, which carry tens to hundreds of pF.
+
+**Wiring capacitance that cost the efficiency row.** With the first drawn pair, efficiency at 100 uA fell from 22.6% (schematic pair) to 16.8% at fast_hot and 19.4% at tt, which misses the 20% row. Removing groups of extracted capacitors from a copy of the netlist (steady bench, fast_hot) put 111 uA of the 254 uA of extra supply current on capacitance to VSS, mostly the MIM bottom plates of FLY and FLYN (about 268 fF each), and 143 uA on capacitance between nets of opposite phase (FLY to FLYN alone 110 fF and 53 uA). Capacitance in parallel with the MIM devices cost nothing. The alternating columns put the two clock straps side by side for the whole row, and the channel tracks and the buses between the rows alternated in phase. Each row now holds the phase A columns on the left and the phase B columns on the right, a phase B column is the mirror of a phase A column, each clock strap runs under its own group only, row 1 takes phase A down so that both buses between the rows carry phase A, and the channel tracks are grouped by phase. Opposite-phase coupling in a cell fell from 243 to 28 fF. Efficiency is now 22.0% at tt and 18.9% at fast_hot. The rest is mostly the bottom plates, which a MIM in this PDK always has, so fast_hot stays on the pending list.
 
 ## Integration
 
