@@ -76,9 +76,12 @@ module hemp_seq (
         end
     end
 
-    // decode outputs
-    assign discharge = state == OFF;
-    assign drive_en = state[1];
-    assign ready = state == READY;
+    // Decode outputs, gated by the level of EN. The clear above acts on a
+    // level in silicon but only on an edge in simulation, so gating keeps the
+    // outputs known while EN is low from power-up, and the discharge switch
+    // closes and the drivers stop within a gate delay of EN falling.
+    assign discharge = !en || state == OFF;
+    assign drive_en = en && state[1];
+    assign ready = en && state == READY;
 
 endmodule
