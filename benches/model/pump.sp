@@ -1,0 +1,40 @@
+HEMP pump pair at a held VPMP, for the model
+.include ../../spice/clkgen.spice
+.include ../../spice/pump.spice
+.include ../../spice/outstage.spice
+.include ../../spice/fbdiv.spice
+
+.param vdd=1.8 vpmp=1.1 iload=100u
+
+* supply, clock through a kit buffer, enables high from the start
+vdd vdd 0 {vdd}
+vclk clk_in 0 pulse(0 {vdd} 1n 100p 100p 9.9n 20n)
+xclk_buffer clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+ven en 0 {vdd}
+cw_clkseq clkseq 0 15f
+
+* regulator stand-in, about its output impedance and decoupling
+vpmp_source vpmp_in 0 {vpmp}
+rpmp vpmp_in vpmp 50
+cpmp vpmp 0 400p
+
+xclkgen vdd vpmp 0 clk en en clkseq a_fly a_flyn a_gate a_gaten b_fly b_flyn b_gate b_gaten clkgen
+xpump vpmp a_fly a_flyn a_gate a_gaten b_fly b_flyn b_gate b_gaten vout 0 pump
+
+* output: reservoir, divider, the 20 pF load and its current
+xout vout 0 0 outstage
+xdiv vout fbd pgt 0 fbdiv
+cload vout 0 20p
+iload vout 0 {iload}
+.ic v(vout)=3.3
+
+.control
+set num_threads=1
+save vout vpmp vpmp_source#branch
+tran 1n 1.6u
+meas tran vout_early avg v(vout) from=1.0u to=1.3u
+meas tran vout_late avg v(vout) from=1.3u to=1.6u
+meas tran vpmp_mean avg v(vpmp) from=1.0u to=1.6u
+meas tran ipmp_mean avg i(vpmp_source) from=1.0u to=1.6u
+.endc
+.end
