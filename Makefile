@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/hemp.toml
 PYTHON ?= python3
 
-.PHONY: all rtl layout picture test pytest signoff wake sizing tables clean block blocks switches crossings mismatch
+.PHONY: all rtl layout picture test pytest signoff wake seq seqreset sizing tables clean block blocks switches crossings mismatch
 
 all: rtl
 
@@ -43,6 +43,13 @@ signoff: rtl layout
 # wake bench at the typical corner
 wake: rtl layout
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt
+
+# sequencer benches in Icarus, in build/logic
+seq:
+	$(PYTHON) -m hemp.seq bench
+
+seqreset:
+	$(PYTHON) -m hemp.seq reset
 
 # block testbenches, each in build/blocks/BENCH-CORNER
 # A deck gets its models, .temp and supply parameter by `.include header.spice`,
