@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/hemp.toml
 PYTHON ?= python3
 
-.PHONY: all rtl layout picture test pytest signoff wake seq seqreset sizing tables clean block blocks switches crossings mismatch
+.PHONY: all rtl layout picture test pytest signoff wake seq seqreset sizing tables clean block blocks switches crossings mismatch model records
 
 all: rtl
 
@@ -75,6 +75,14 @@ crossings: rtl layout
 
 mismatch: rtl layout
 	$(PYTHON) -m hemp.mismatch $(ARGS)
+
+# model bench at one corner: block runs, transistor wake-up, model
+model: rtl layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model-$(CORNER)
+
+# model records outside CI: wake-up against VDD and temperature, duty-cycled supply current
+records: rtl layout
+	$(PYTHON) -m hemp.records $(ARGS)
 
 # sizing tables and the pump's Rout report
 tables:

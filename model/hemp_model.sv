@@ -21,7 +21,15 @@ module hemp_model #(
     parameter real PG_TAU = 700e-9,
 
     // discharge switch
-    parameter real RDISCHARGE = 2e3
+    parameter real RDISCHARGE = 2e3,
+
+    // supply current: bias with the start-up amplifier on and off, clock
+    // drivers on VDD, and the pump's draw from VPMP as an offset and a gain
+    parameter real ISTART = 90e-6,
+    parameter real IBIAS = 40e-6,
+    parameter real IDRIVE = 150e-6,
+    parameter real IPUMP0 = 100e-6,
+    parameter real PUMP_GAIN = 4.5
 ) (
     input  logic clk,
     input  logic en,
@@ -29,6 +37,7 @@ module hemp_model #(
     input  real  iload,
     output real  vout,
     output real  vpmp,
+    output real  idd,
     output logic pgood,
     output logic discharge,
     output logic drive_en,
@@ -86,6 +95,11 @@ module hemp_model #(
         idischarge = discharge ? vout / RDISCHARGE : 0.0;
         vout = vout + (ipump - iload - vout / RDIV - idischarge) * Step / COUT;
         if (vout < 0.0) vout = 0.0;
+
+        // supply current, the pass device carrying the pump's VPMP draw
+        idd = 0.0;
+        if (en) idd = pgood ? IBIAS : ISTART;
+        if (drive_en) idd = idd + IDRIVE + IPUMP0 + PUMP_GAIN * ipump;
 
         // power-good: filtered PGT against the rising and falling trips
         pgt_sense = pgt_sense + (vout * PGT_RATIO - pgt_sense) * Step / PG_TAU;

@@ -13,25 +13,31 @@ vfbi fbi 0 {vref}
 rpmp vpmp 0 3.3k
 xldo vdd 0 vref fbi en pgood en vpmp nbias ldo
 
-* PGT through about the divider's source impedance, swept for the trip
-* points and stepped 60 mV either side of VREF for the delay
-vpgt pgt_in 0 dc 1.0 pwl(0 1.14 2u 1.14 2.001u 1.26)
+* PGT through about the divider's source impedance: a slow ramp up and down
+* for the trip points, then a step from under the falling trip for the delay
+vpgt pgt_in 0 pwl(0 1.10 2u 1.10 8u 1.25 9u 1.25 15u 1.10 16u 1.10 16.001u 1.26)
 rpgt pgt_in pgt 80k
 xpg vdd 0 vref pgt nbias en pgood pgcomp
 
 .control
 set num_threads=1
+save pgt pgood xpg.pgt_filt vpmp vdd#branch
+tran 2n 20u
 
-* trip points, PGT swept up and then down
-dc vpgt 1.0 1.3 0.2m
-meas dc pgt_rise when v(pgood)=0.8 rise=1
-dc vpgt 1.3 1.0 -0.2m
-meas dc pgt_fall when v(pgood)=0.8 fall=1
+* supply current of the regulator and comparator, less the VPMP load, with
+* PGOOD low (start-up amplifier on) and high
+meas tran idd_start avg i(vdd) from=1u to=2u
+meas tran vpmp_start avg v(vpmp) from=1u to=2u
+meas tran idd_bias avg i(vdd) from=8.5u to=9u
+meas tran vpmp_bias avg v(vpmp) from=8.5u to=9u
 
-* delay of PGOOD after the step
-tran 2n 4u
-meas tran pgood_at when v(pgood)=0.8 rise=1
-let delay_ns = (pgood_at - 2.001e-6) * 1e9
+* trips on the filtered PGT, so the ramp's speed drops out
+meas tran pgt_rise find v(xpg.pgt_filt) when v(pgood)=0.8 rise=1
+meas tran pgt_fall find v(xpg.pgt_filt) when v(pgood)=0.8 fall=1
+
+* delay from the step to PGOOD
+meas tran pgood_at when v(pgood)=0.8 rise=2
+let delay_ns = (pgood_at - 16.001e-6) * 1e9
 print delay_ns
 .endc
 .end

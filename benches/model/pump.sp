@@ -4,12 +4,13 @@ HEMP pump pair at a held VPMP, for the model
 .include ../../spice/outstage.spice
 .include ../../spice/fbdiv.spice
 
-.param vdd=1.8 vpmp=1.1 iload=100u
+.param vdd=1.8 vpmp=1.1 iload=100u vout_start=3.3
 
-* supply, clock through a kit buffer, enables high from the start
+* supplies, clock through a kit buffer on the bench supply, enables high from the start
 vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
 vclk clk_in 0 pulse(0 {vdd} 1n 100p 100p 9.9n 20n)
-xclk_buffer clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+xclk_buffer clk_in 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 ven en 0 {vdd}
 cw_clkseq clkseq 0 15f
 
@@ -26,15 +27,16 @@ xout vout 0 0 outstage
 xdiv vout fbd pgt 0 fbdiv
 cload vout 0 20p
 iload vout 0 {iload}
-.ic v(vout)=3.3
+.ic v(vout)={vout_start}
 
 .control
 set num_threads=1
-save vout vpmp vpmp_source#branch
-tran 1n 1.6u
-meas tran vout_early avg v(vout) from=1.0u to=1.3u
-meas tran vout_late avg v(vout) from=1.3u to=1.6u
-meas tran vpmp_mean avg v(vpmp) from=1.0u to=1.6u
-meas tran ipmp_mean avg i(vpmp_source) from=1.0u to=1.6u
+save vout vpmp vpmp_source#branch vdd#branch
+tran 1n 2u
+meas tran vout_early avg v(vout) from=1.2u to=1.6u
+meas tran vout_late avg v(vout) from=1.6u to=2u
+meas tran vpmp_mean avg v(vpmp) from=1.2u to=2u
+meas tran ipmp_mean avg i(vpmp_source) from=1.2u to=2u
+meas tran idd_mean avg i(vdd) from=1.2u to=2u
 .endc
 .end
