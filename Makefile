@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/hemp.toml
 PYTHON ?= python3
 
-.PHONY: all rtl layout picture test pytest signoff wake seq seqreset sizing tables clean block blocks switches crossings mismatch model records
+.PHONY: all rtl layout picture test pytest signoff wake seq seqreset sizing tables clean block blocks switches crossings mismatch model records flow
 
 all: rtl
 
@@ -29,6 +29,10 @@ build/gds/cp_pair.gds: layout/cp_pair.py
 # doc/cp_pair.png is generated here and committed; it needs KLayout's Python module
 picture: layout
 	$${PYTHON_EXE:-python3} layout/png.py
+
+# sequencer through the stock OpenROAD flow, run in build/flow
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 # unit tests, then the whole sign-off
 test: rtl pytest signoff
