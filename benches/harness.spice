@@ -13,8 +13,10 @@ xclk_buffer clk_in 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 xen_buffer en_in 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 cw_en en 0 10f
 
-* The RTL resets on an EN edge, so a bench-only pulse gives it one at power-up,
-* as the level of EN does in silicon.
+* The RTL's outputs are known while EN is low, but its state stays unknown until
+* an EN edge or the first clock after EN rises. A bench-only pulse gives it that
+* edge at power-up, as the level of EN does in silicon, so no unknown reaches
+* the bridges.
 vpower_on power_on 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 
 * sequencer, co-simulated in Icarus

@@ -7,7 +7,8 @@ that they could show. A second reading of the plan added R10 and R11. The landed
 then read block by block and its benches were run on a clean clone, which gave R12 to R18. The
 changed regulator (a five-transistor OTA and a fast inner loop) was written up in the regulator
 section of the documents and reviewed before sizing by a reviewer who had not written it, working
-cases by hand and with device sweeps of the PDK, which gave R19 to R26. The table keeps each fault,
+cases by hand and with device sweeps of the PDK, which gave R19 to R26. The model, sequencer and
+flow benches gave R27 and R28. The table keeps each fault,
 the fix taken into the design and the run that covers it. No requirement was eased.
 
 .. list-table::
@@ -32,8 +33,10 @@ the fix taken into the design and the run that covers it. No requirement was eas
      - Wake-up is slew-limited. With the pass gate starting at VDD, the OTA tail must move about
        24 pC through the Miller capacitor, which takes 1.3 to 2.6 us alone.
      - serious
-     - The pass gate is preset to a replica of its turn-on voltage on EN, and the OTA tail is
-       boosted while PGOOD is low.
+     - The pass gate was first preset to a replica of its turn-on voltage on EN, with the OTA
+       tail boosted while PGOOD is low. The rebuilt regulator does the same job with a start-up
+       amplifier on the OTA's output while PGOOD is low and a slew boost that turns the pass
+       device fully on whenever VPMP lags its control voltage.
      - wake_time and function rows at every corner, with the sequencer co-simulated.
    * - R3
      - The load-step estimate left out the regulator. The step draws three times its current
@@ -217,3 +220,20 @@ the fix taken into the design and the run that covers it. No requirement was eas
      - The table is redone (34 uA at tt and 44 uA at fast_hot, start-up amplifier off), and
        efficiency is checked at fast_hot.
      - efficiency row at fast_hot.
+   * - R27
+     - The comparator's hysteresis, about 50 mV at PGT in the plan, is 48 mV at tt and 60 mV at
+       fast_hot but only 2 mV at slow_cold (trips read on the filtered PGT in the model bench's
+       comparator run), so near the trip PGOOD could follow ripple there.
+     - minor
+     - None in this release. VOUT settles about 0.26 V above the rising trip at slow_cold, and
+       READY needs 16 clocks of synchronised PGOOD, so a PGOOD that follows ripple near the trip
+       holds READY low and cannot raise it.
+     - model bench (trip_rise_v and trip_fall_v at every corner), sequencer bench (PGOOD pulses
+       of 1 to 15 clocks).
+   * - R28
+     - The sequencer's flip-flops clear on an EN edge in simulation, so with EN low from power-up
+       its outputs stayed unknown and the co-simulated benches needed a bench-only power-on pulse.
+     - minor
+     - The outputs are gated by the level of EN, as the silicon's level-sensitive clear would
+       make them, so they are known while EN is low.
+     - logic_reset row (Icarus reset test, EN low from time zero with no edge).

@@ -21,7 +21,7 @@ INTRODUCTION = """# Model records
 
 These records come from the real-number model (`model/hemp_model.sv`) with its parameters taken from
 block simulations at each point, as the model bench takes them (`python3 -m hemp.model --model-only`
-through `signoff sim ... model --corner tt --at vdd=V,temp=T`, process typical, cell pair extracted
+through `signoff sim ... model --corner tt --at vdd=V --at temp=T`, process typical, cell pair extracted
 from its layout). They are not transistor-level wake-ups. `make records` writes this page.
 """
 
@@ -34,9 +34,9 @@ def point_runs(points):
     runs = []
     for vdd, temp in points:
         out = point_folder(vdd, temp)
-        command = ["signoff", "sim", "signoff/hemp.toml", "model", "--corner", "tt", "--at", f"vdd={vdd},temp={temp}",
+        command = ["signoff", "sim", "signoff/hemp.toml", "model", "--corner", "tt", "--at", f"vdd={vdd}", "--at", f"temp={temp}",
                    "--out", str(out)]
-        runs.append(Run(f"model at {vdd} V, {temp} C", "tt", command, out / "sim.log"))
+        runs.append(Run(f"model at {vdd} V, {temp} C", "tt", command, BUILD / f"model-{vdd:g}-{temp:g}.log"))
     return runs
 
 
@@ -82,8 +82,8 @@ def main(argv=None):
 
     points = [(vdd, temp) for vdd in SUPPLIES for temp in TEMPERATURES]
     os.environ["HEMP_MODEL_ONLY"] = "1"
-    shutdown = Run("shutdown", "tt", ["signoff", "sim", "signoff/hemp.toml", "shutdown", "--corner", "tt", "--out",
-                                      str(BUILD / "shutdown")], BUILD / "shutdown" / "sim.log")
+    shutdown = Run("shutdown", "tt", ["signoff", "sim", "signoff/hemp.toml", "shutdown", "--corner", "tt", "--at", "temp=27", "--out",
+                                      str(BUILD / "shutdown")], BUILD / "shutdown.log")
     *runs, shutdown = execute(point_runs(points) + [shutdown], args.cores)
     failed = [run.label for run in runs + [shutdown] if run.code != 0]
     figures, failure = signoff_figures(shutdown.log.read_text(errors="replace"), "shutdown")

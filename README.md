@@ -4,6 +4,8 @@ HEMP is a 3.3 V gate-bias charge pump, built as a hard macro for the RF antenna 
 
 A linear regulator sets the supply (VPMP) of two interleaved cross-coupled two-stage pump cells, so the pump multiplies VPMP by about 2.9. A res_high_po divider closes the loop on VOUT, a power-good comparator tells the wake-up sequencer when VOUT is near its target, and the sequencer releases the output discharge, starts the drivers and raises READY. Every PMOS switch and gate clamp of the pump carries its drain and source vertical PNPs and its well resistance and junction capacitance in every simulation, and the deep n-wells of the NMOS switches carry theirs. The two pump cells are drawn as one unit-cell pair, and every figure of the macro is simulated with that pair extracted from its layout.
 
+The datasheet (Datasheet, in `doc/`) is the user guide: ports, operating conditions, results over corners, timing, integration and the real-number model.
+
 ```
  VDD --> ldo: 5T OTA --> level shift --> folded flipped voltage follower --> 1:80 pass --> VPMP --+--> flying-clock drivers
   VREF --^    ^ FBI = FBD        start-up amplifier (PGOOD low), slew boost                      +--> cp_pair (2 cells x 2 stages)
@@ -36,7 +38,8 @@ A linear regulator sets the supply (VPMP) of two interleaved cross-coupled two-s
 | pump cell | `spice/cp_cell.spice`, `spice/cp_pair.spice` | two cross-coupled stages with thick-oxide NMOS switches in isolated p-wells and PMOS switches with boosted gates and gate clamps; the pair holds cells A and B |
 | well parasitics | `spice/pump.spice` | vertical PNPs, well resistance and junction capacitance of every PMOS n-well and NMOS deep n-well, with the drawn areas |
 | output stage | `spice/outstage.spice` | 40 pF reservoir and the discharge switch |
-| sequencer | `rtl/hemp_seq.sv` | synchronised EN, DRIVE_EN and DISCHARGE, READY after 16 clocks of PGOOD, co-simulated through Icarus |
+| sequencer | `rtl/hemp_seq.sv` | synchronised EN, DRIVE_EN and DISCHARGE, READY after 16 clocks of PGOOD, outputs gated by the level of EN; co-simulated through Icarus, and placed and routed on sky130hd by the stock OpenROAD flow (`flow/`) |
+| model | `model/hemp_model.sv` | real-number model of the macro with the sequencer's RTL inside, its parameters taken from block simulations at each corner |
 
 ## Results
 
@@ -90,7 +93,7 @@ The pair measures 495.6 x 318.0 um (157,600 um2). `signoff run signoff/cellpair.
 
 ## Using it
 
-You need the SKY130 PDK under `PDK_ROOT`, ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with NumPy, gdstk and pytest, and the `signoff` command, which is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the SKY130 PDK under `PDK_ROOT`, ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Magic, Netgen, KLayout, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with NumPy, SciPy, gdstk and pytest (and matplotlib for `make plots`), and the `signoff` command, which is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -102,6 +105,12 @@ You need the SKY130 PDK under `PDK_ROOT`, ngspice 45 with its Icarus co-simulati
 | `make switches CORNER=CORNER` | forward and reverse charge through the PMOS switches, with the transistor clock generator driving the pump |
 | `make crossings` | each block's shortest testbench and the macro's wake bench at the crossings of the ranges; writes `doc/crossings.md` |
 | `make mismatch` | 30 mismatch samples of the vout bench at tt and 10 of the wake bench at slow_cold; writes `doc/mismatch.md` |
+| `make model CORNER=CORNER` | the model bench at one corner: block runs for the model's parameters, the transistor wake-up and the model in Icarus |
+| `make seq` | the sequencer's self-checking testbench around the model |
+| `make seqreset` | the sequencer's Icarus reset test, EN low from time zero |
+| `make flow` | the stock OpenROAD flow on the sequencer, its violations and slacks; regenerates the check of `spice/hemp_seq_gates.spice` |
+| `make records` | model records outside CI: wake-up against VDD and temperature, and a duty-cycled radio's supply current; writes `doc/records.md` |
+| `make plots` | the datasheet's curves in `doc/` from the runs that it names |
 | `make sizing` | the pump's Rout, stage gain and supply currents at the regulated VPMP at each corner |
 | `make tables` | the gm/ID and inverter delay tables in `hemp/tables/` from PDK sweeps |
 
@@ -119,9 +128,11 @@ In that run, with every core busy, the wake deck ran at about 110 s of wall time
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `pump.spice` and `hemp_analog.spice` are the levels above |
 | `rtl/` | the wake-up sequencer |
+| `model/` | the real-number model of the macro |
+| `flow/` | the OpenROAD flow configuration, constraints and script of the sequencer, and the generator of its gate netlist |
 | `layout/` | the gdstk script of the unit-cell pair and its picture script |
-| `benches/` | ngspice decks, the harness that feeds them, and block testbenches in `benches/blocks/` |
+| `benches/` | ngspice decks, the harness that feeds them, block testbenches in `benches/blocks/`, the model bench's block decks and Icarus bench in `benches/model/`, and the sequencer's testbenches in `benches/logic/` |
 | `hemp/` | measurement, run and sizing scripts, and the sizing tables |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement scripts, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | regulator design, design review, failure notes, crossings and mismatch tables, layout picture |
+| `doc/` | datasheet and its curves, regulator design, design review, failure notes, crossings, mismatch and model records, layout picture |

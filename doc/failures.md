@@ -72,6 +72,14 @@ Each note gives what failed, its cause and the fix. Figures are from simulations
 
 **Wiring capacitance that cost the efficiency row.** With the first drawn pair, efficiency at 100 uA fell from 22.6% (schematic pair) to 16.8% at fast_hot and 19.4% at tt, which misses the 20% row. Removing groups of extracted capacitors from a copy of the netlist (steady bench, fast_hot) put 111 uA of the 254 uA of extra supply current on capacitance to VSS, mostly the MIM bottom plates of FLY and FLYN (about 268 fF each), and 143 uA on capacitance between nets of opposite phase (FLY to FLYN alone 110 fF and 53 uA). Capacitance in parallel with the MIM devices cost nothing. The alternating columns put the two clock straps side by side for the whole row, and the channel tracks and the buses between the rows alternated in phase. Each row now holds the phase A columns on the left and the phase B columns on the right, a phase B column is the mirror of a phase A column, each clock strap runs under its own group only, row 1 takes phase A down so that both buses between the rows carry phase A, and the channel tracks are grouped by phase. Opposite-phase coupling in a cell fell from 243 to 28 fF. Efficiency is now 22.0% at tt and 18.9% at fast_hot. The rest is mostly the bottom plates, which a MIM in this PDK always has, so fast_hot stays on the pending list.
 
+## Real-number model
+
+**Regulator time constant read off the VPMP step.** The first model bench took the regulator's slew as the 10 to 90% slope of VPMP in the regulator's step on its pump load, and its time constant from the 90 to 98% approach. That step is not first-order. VPMP sags near 0.8 V while the pump starts, then climbs in bursts and overshoots once, so the time constant came out at 300 ns and the model woke in 1.41 us against 0.91 us for the transistors at tt, a 55.6% error (model bench at tt). The delay, slew and time constant are now fitted so that the model's pump, fed by the model's regulator, follows VOUT of the same step. The error is then 0.1% at tt.
+
+**Pump line in the pump's weak region.** The first pass of pump runs held VPMP at VSET/3 (1.1 V). At slow_cold the pump barely works there, and VOUT still climbed 12 mV across the averaging window, so the bench stopped. The first pass now holds VPMP at the start-up amplifier's target of 0.98 VREF and only aims the second pass, whose VOUT must settle within 3 mV.
+
+**Comparator trips from DC sweeps.** The trip points were first read from a DC sweep of PGT up and then down. The cross-coupled load is bistable near the trips, and the two sweeps gave the rising and falling trips in reversed order in one run and in the right order in another. The trips are now read in a transient, on the comparator's filtered input at the moment PGOOD switches, so the ramp's speed drops out.
+
 ## Integration
 
 **Sequencer reset at power-up.** The sequencer's flip-flops are reset by an EN edge in the RTL. In the first wake run EN was low from time zero, so no edge reached Icarus and the state stayed unknown until the first clock. The testbench now gives the co-simulated RTL one EN edge 1 ns after start, as the level of EN does in silicon. The macro's own EN is not touched.
