@@ -134,6 +134,7 @@ def step_fit(folder, k, rout, cout, drive_time=180e-9):
 def run_model(folder, parameters, name="model", **bench):
     """Compile the model's bench with the block parameters and any bench settings, run it in folder, and
     return what it prints."""
+    folder = Path(folder).resolve()
     vvp = folder / f"{name}.vvp"
     options = [f"-Pwake_tb.{key}={value:.6g}" for key, value in parameters.items()]
     options += [f"-Pwake_tb.{key}={value}" for key, value in bench.items()]

@@ -78,14 +78,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cores", type=int, default=4, help="signoff runs at once")
     parser.add_argument("--out", default="doc/records.md")
+    parser.add_argument("--tables-only", action="store_true", help="read the runs that an earlier call left, and run the model alone")
     args = parser.parse_args(argv)
 
     points = [(vdd, temp) for vdd in SUPPLIES for temp in TEMPERATURES]
     os.environ["HEMP_MODEL_ONLY"] = "1"
     shutdown = Run("shutdown", "tt", ["signoff", "sim", "signoff/hemp.toml", "shutdown", "--corner", "tt", "--at", "temp=27", "--out",
                                       str(BUILD / "shutdown")], BUILD / "shutdown.log")
-    *runs, shutdown = execute(point_runs(points) + [shutdown], args.cores)
-    failed = [run.label for run in runs + [shutdown] if run.code != 0]
+    if args.tables_only:
+        *runs, shutdown = point_runs(points) + [shutdown]
+        shutdown.code = 0 if shutdown.log.is_file() else 1
+    else:
+        *runs, shutdown = execute(point_runs(points) + [shutdown], args.cores)
+    # A model-only run leaves the model row unmeasured, so signoff exits non-zero; the figure decides.
+    failed = [run.label for run in runs if "t_wake_model_us" not in signoff_figures(run.log.read_text(errors="replace"), "model")[0]]
+    failed += [shutdown.label] * (shutdown.code != 0)
     figures, failure = signoff_figures(shutdown.log.read_text(errors="replace"), "shutdown")
     if "i_off_ua" not in figures:
         print(f"the shutdown run gave no current: {failure}")
@@ -97,7 +104,8 @@ def main(argv=None):
     text += (f"\n## Average supply current of a duty-cycled radio\n\nEN high for each burst once every {PERIOD_US / 1000:g} ms "
              f"at tt, 1.8 V and 27 C, 100 uA load. The charge per burst is the model's supply charge from EN rising "
              f"to {DISCHARGE_NS / 1000:g} us after it falls, so it holds the wake-up. Between bursts the shutdown "
-             f"current of {shutdown_ua:g} uA is added.\n\n")
+             f"current of {shutdown_ua:g} uA is added. The model's supply current leaves out the charge that fills "
+             f"the regulator's VPMP decoupling at each wake-up.\n\n")
     text += duty_table(parameters_of(1.8, 27), shutdown_ua)
     text += "\n## Commands\n\n" + "".join(f"    HEMP_MODEL_ONLY=1 {' '.join(run.command)}\n" for run in runs)
     text += f"    {' '.join(shutdown.command)}\n"
