@@ -72,6 +72,12 @@ Each note gives what failed, its cause and the fix. Figures are from simulations
 
 **Wiring capacitance that cost the efficiency row.** With the first drawn pair, efficiency at 100 uA fell from 22.6% (schematic pair) to 16.8% at fast_hot and 19.4% at tt, which misses the 20% row. Removing groups of extracted capacitors from a copy of the netlist (steady bench, fast_hot) put 111 uA of the 254 uA of extra supply current on capacitance to VSS, mostly the MIM bottom plates of FLY and FLYN (about 268 fF each), and 143 uA on capacitance between nets of opposite phase (FLY to FLYN alone 110 fF and 53 uA). Capacitance in parallel with the MIM devices cost nothing. The alternating columns put the two clock straps side by side for the whole row, and the channel tracks and the buses between the rows alternated in phase. Each row now holds the phase A columns on the left and the phase B columns on the right, a phase B column is the mirror of a phase A column, each clock strap runs under its own group only, row 1 takes phase A down so that both buses between the rows carry phase A, and the channel tracks are grouped by phase. Opposite-phase coupling in a cell fell from 243 to 28 fF. Efficiency is now 22.0% at tt and 18.9% at fast_hot. The rest is mostly the bottom plates, which a MIM in this PDK always has, so fast_hot stays on the pending list.
 
+**Where the supply current goes at fast_hot.** The model bench splits the macro's supply current into parts from block runs at fast_hot with the extracted pair: 58 uA of bias with the start-up amplifier off, 181 uA for the gate clocks on VDD, 324 uA drawn from VPMP by the flying-clock drivers and the pump at no load, and 2.95 times the output current from VPMP. At 110 uA of load and divider current that is 888 uA, or 18.8% efficiency, against 833 uA for 20%. The 324 uA at no load is the largest overhead, which is where a next attempt must cut 55 uA. A block run at fast_hot with the pump's supply split from the drivers' (pump pair at VPMP = 1.17 V, 10 uA load) puts 387 uA on the flying-clock drivers' rail and 22 uA on the pump's own input, so the overhead is in the drivers and the flying nodes they switch. With the pump removed, the drivers alone draw 109 uA from VPMP and 90 uA from VDD, which is the switching of their own gates and drains: a break-before-make final stage or a stronger pre-driver moves either by under 8 uA. The remaining 240 uA charges about 1 pF on each flying clock net, of which the MIM bottom plate is about a quarter and the switch junctions, cross-coupled gates and wiring of the flying nodes the rest.
+
+**Smaller flying-clock drivers (second attempt with the drawn pair).** Halving the final stage of every flying-clock chain (140 and 35 um to 70 and 17.5 um) cut the drivers' current at fast_hot and 100 uA by 29 uA, about 0.6 points of efficiency, but VOUT at a held VPMP fell by 68 mV at slow_cold (Rout up by about 0.6 kOhm), which the undershoot row, at 110 mV of its 120 mV there, cannot take. Not adopted (pump pair at a held VPMP, extracted pair, block run).
+
+**Break-before-make final stage (third attempt with the drawn pair).** Driving the final PMOS and NMOS of each flying chain from separate pre-drivers, skewed so that each turns off before the other turns on, cut the drivers' current at 100 uA by 8 uA at fast_hot and 24 uA at slow_cold and raised VOUT by 9 and 14 mV. That is about 0.4 points at fast_hot, far from the 1.2 points missing. Not adopted, because the driver change would need the whole macro verified again for a gain that does not meet the row (same block run).
+
 ## Real-number model
 
 **Regulator time constant read off the VPMP step.** The first model bench took the regulator's slew as the 10 to 90% slope of VPMP in the regulator's step on its pump load, and its time constant from the 90 to 98% approach. That step is not first-order. VPMP sags near 0.8 V while the pump starts, then climbs in bursts and overshoots once, so the time constant came out at 300 ns and the model woke in 1.41 us against 0.91 us for the transistors at tt, a 55.6% error (model bench at tt). The delay, slew and time constant are now fitted so that the model's pump, fed by the model's regulator, follows VOUT of the same step. The error is then 0.1% at tt.
