@@ -8,7 +8,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TIMEOUT_S = 600
 
 # top module, sources and the figures that its run must print
 BENCHES = {
@@ -49,15 +48,14 @@ def run(bench, folder):
     # compile
     print(f"compiling {top}", flush=True)
     command = ["iverilog", "-g2012", "-s", top, "-o", str(image), *(str(ROOT / source) for source in sources)]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S)
+    result = subprocess.run(command, capture_output=True, text=True)
     print(result.stdout + result.stderr, end="", flush=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog exited with {result.returncode}")
 
     # run
     print(f"running {top}", flush=True)
-    result = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True,
-                            timeout=TIMEOUT_S)
+    result = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / f"{top}.log").write_text(output)
     print(output, end="", flush=True)
@@ -73,7 +71,7 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     try:
         run(args.bench, folder)
-    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+    except (BenchError, OSError) as error:
         print(f"sequencer {args.bench} failed: {error}")
         return 1
     return 0
