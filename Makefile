@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/hemp.toml
 PYTHON ?= python3
 
-.PHONY: all rtl layout picture test pytest signoff wake seq seqreset sizing tables clean block blocks switches crossings mismatch model records flow
+.PHONY: all rtl layout picture test pytest signoff wake seq seqreset sizing tables clean block blocks switches crossings mismatch model records flow plots
 
 all: rtl
 
@@ -87,6 +87,11 @@ model: rtl layout
 # model records outside CI: wake-up against VDD and temperature, duty-cycled supply current
 records: rtl layout
 	$(PYTHON) -m hemp.records $(ARGS)
+
+# datasheet plots in doc/ from macro runs in build/plots, which are started where missing;
+# needs matplotlib (python3 -m pip install --user matplotlib); ARGS narrows them (see --help)
+plots: rtl layout
+	$(PYTHON) doc/plots.py $(ARGS)
 
 # sizing tables and the pump's Rout report
 tables:
