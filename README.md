@@ -43,7 +43,7 @@ The datasheet (Datasheet, in `doc/`) is the user guide: ports, operating conditi
 
 ## Results
 
-Every figure in the first table comes from one `signoff run signoff/hemp.toml`, run by `.ci/run` on a clean clone of revision 4c963ef. The two pump cells are simulated as extracted from the drawn pair (`cp_pair`, Magic extraction with wiring capacitance), and the other blocks as their schematics with estimated wire loads. The whole macro runs at transistor level, with the sequencer co-simulated and the well parasitics in place. The last column names the bench of `signoff/hemp.toml` that made each figure, and `signoff/pending` lists every open item.
+Every figure in the first table comes from one `signoff run signoff/hemp.toml`, run by `.ci/run` on a clean clone of revision 5444b6f. The two pump cells are simulated as extracted from the drawn pair (`cp_pair`, Magic extraction with wiring capacitance), and the other blocks as their schematics with estimated wire loads. The whole macro runs at transistor level, with the sequencer co-simulated and the well parasitics in place. The last column names the bench of `signoff/hemp.toml` that made each figure, and `signoff/pending` lists every open item.
 
 Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low).
 
@@ -63,13 +63,30 @@ Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capaci
 | ringing, last 1 us of 5 us after the step | at most 10 mV | 0.05 mV | 0.14 mV | 0.03 mV | loadstep |
 | phase margin, worst of 0 and 100 uA | at least 45 deg | 72.6 deg | 67.3 deg | 73.8 deg | stab |
 | crossover at 100 uA | (printed) | 660 kHz | 596 kHz | 861 kHz | stab |
-| shutdown current at 85 C | at most 1 uA | 0.0085 uA | 0.0045 uA | 0.035 uA | shutdown |
+| shutdown current at 85 C, with the sequencer's gates from the flow's netlist | at most 1 uA | 0.020 uA | 0.009 uA | 0.042 uA | shutdown |
+| model wake-up against the transistors | at most 15% | 1.2% | 7.4% | 3.9% | model |
+| sequencer testbench around the model, failures of checks | 0 | 0 of 337 (no corner) | | | seq |
+| unknown outputs after power-up with EN low | 0 | 0 (no corner) | | | seqreset |
+| routing violations, and worst slack at the slow and fast Liberty corners with a 5% derate | 0, at least 0 ns | 0, 0.688 and 0.203 ns (no corner) | | | flow |
 | VOUT shift from the well parasitics at 85 C, local and output ties | (printed) | 0.045 and 0.010 mV | 0.20 and -0.38 mV | 0.029 and 0.029 mV | parasitic |
 | peak PNP collector current during wake-up at 85 C, local and output ties | (printed) | 796 and 419 uA | 573 and 229 uA | 950 and 1138 uA | parasitic |
 
 The undershoot is read on VOUT averaged over each clock period, as the specification's measurement rule asks, and the loadstep bench prints the raw dip, ripple included, beside it. The parasitic bench runs at 85 C at every corner's process and supply. The well parasitics move the settled output by under 0.4 mV, but the vertical PNPs carry up to 1.1 mA into the substrate during wake-up.
 
-Efficiency misses its row at fast_hot. With the schematic pair it is 22.6% there, and the wiring of the drawn pair, mostly the MIM bottom plates of the flying clocks, costs about 145 uA of supply current (Design failures, Layout of the cell pair). It stays on the pending list with that figure. The real-number model, the sequencer's own testbench, reset test and flow, and the datasheet are not built yet, so their rows are open too.
+Efficiency misses its row at fast_hot. With the schematic pair it is 22.6% there, and the wiring of the drawn pair, mostly the MIM bottom plates of the flying clocks, costs about 145 uA of supply current (Design failures, Layout of the cell pair). Three attempts with the drawn pair have not closed it, and the model bench's split of the supply current puts the rest on the switching of the flying clocks' MIM bottom plates and driver chains (Design failures, Layout of the cell pair). It stays on the pending list with its best figure.
+
+The model row compares the real-number model's wake-up with the transistors' at each corner, both made by the model bench in one run, with the model's parameters taken from block runs at that corner (Datasheet, Model). The sequencer's rows come from Icarus runs on the RTL, and the flow rows from one run of the stock OpenROAD flow, so none of them has a corner.
+
+Four planted faults run in CI, each a patch applied to a copy of the project:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| cell B's PMOS gate clocks swapped in the clock generator | `tests/faults/swapped_gate_clocks_b.patch` | function_tt row |
+| READY raised after 15 clocks of PGOOD in the sequencer | `tests/faults/ready_after_15_clocks.patch` | logic_bench row |
+| the regulator's slew-boost switch with its gate on VSS | `tests/faults/slew_boost_off.patch` | wake_time row |
+| a boost capacitor wired to the other gate node in the layout | `tests/faults/boost_other_gate.patch` | LVS of `signoff/cellpair.toml` |
+
+The slew-boost fault also moves the model. With it applied to a copy, the model bench at slow_cold fitted a slew of 0.59 V/us in place of 1.18 V/us, and the model's wake-up grew from 1.37 to 2.29 us against 3.09 us for the transistors (`signoff sim signoff/hemp.toml model --corner slow_cold` on the patched copy, extracted pair).
 
 The following figures come from other runs, each named.
 
@@ -118,7 +135,7 @@ CI (`.ci/run`) installs what it needs and runs `make test`. The crossings and mi
 
 ## Simulation time
 
-The whole of `.ci/run` on a clean clone of revision 4c963ef took 3448 s (57 minutes) on this machine's 8 cores, above the 35 minutes aimed at and well inside the 120-minute limit. The mismatch wake runs shared the machine with it for its first 13 minutes. The spec group of `signoff/hemp.toml` took 2965 s of it, its planted fault 232 s, and `signoff/cellpair.toml` (DRC, LVS, extraction, three wake runs and its planted fault) about 5 minutes. The 30 vout runs (10 mismatch samples at three corners, 4.5 us each) and the stability bench (13 us) are the long poles.
+The whole of `.ci/run` on a clean clone of revision 5444b6f took 5704 s (95 minutes) on this machine's 8 cores, inside the 120-minute limit and far above the 35 minutes aimed at. Thirty mismatch runs of the vout bench (`make mismatch`) shared the machine with it for all of its spec group, three at a time. The spec group of `signoff/hemp.toml` took 4438 s of it, its three planted faults 790 s, and `signoff/cellpair.toml` (DRC, LVS, extraction, three wake runs and its planted fault) about 9 minutes. The model bench runs the transistor wake-up and six block runs at each corner, and the 30 vout runs (10 mismatch samples at three corners, 4.5 us each) and the stability bench (13 us) are the other long poles.
 
 In that run, with every core busy, the wake deck ran at about 110 s of wall time per simulated microsecond at tt (`method=trap reltol=2e-3`, whole macro at transistor level with the extracted pair and the co-simulated sequencer), the loadstep deck at about 87 s and the stability deck at about 93 s.
 

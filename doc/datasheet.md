@@ -1,0 +1,161 @@
+# HEMP datasheet
+
+HEMP is a 3.3 V gate-bias charge pump for the RF antenna switch of a SKY130 sub-GHz transceiver, delivered as a hard macro. It runs from one 1.62 to 1.98 V supply, holds VOUT at 3.3 V within 3% into a 100 uA, 20 pF load, and wakes from EN to within 2% of its final output in under 2 us, so you can power it down between radio bursts. Disabled, it draws well under 1 uA and holds its output at ground.
+
+A linear regulator sets VPMP, the supply of two interleaved cross-coupled two-stage pump cells, so that a resistor divider on VOUT sits at VREF. A power-good comparator watches the same divider, and a wake-up sequencer releases the output discharge, starts the pump clocks and raises READY once power-good has held for 16 clocks. Every PMOS switch of the pump carries its vertical PNPs, well resistance and well capacitance in every simulation behind this sheet, and the unit-cell pair is simulated as extracted from its layout.
+
+## Block diagram
+
+```
+ VDD --> regulator: 5T OTA --> level shift --> folded flipped voltage follower --> 1:80 pass --> VPMP --+--> flying-clock drivers
+  VREF --^    ^ FBD              start-up amplifier (PGOOD low), slew boost                             +--> pump pair (2 cells x 2 stages)
+              |                                                                                                    |
+           divider (44 x res_high_po, feed-forward MIM) <--------------------------------------------------- VOUT --> 40 pF reservoir,
+              | PGT                                                                                                 discharge switch
+           power-good comparator (500 ns filter, hysteresis) --> PGOOD --> sequencer --> DISCHARGE, DRIVE_EN, READY
+ CLK --> clock generator: EN and DRIVE_EN gates, phase generation, 5 ns delay for cell B
+```
+
+## Ports
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | the only supply |
+| VSS | supply | 0 V | ground and substrate |
+| CLK | in | VDD logic, 50 MHz | pump and sequencer clock, may keep running while EN is low |
+| EN | in | VDD logic | enable, asynchronous, active high |
+| VREF | in | 1.2 V | sets VOUT at 2.75 VREF, gate load only apart from about 1 uA during start-up |
+| VOUT | out | 3.3 V | gate-bias output, 0 to 100 uA |
+| READY | out | VDD logic | high while VOUT is regulated |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| Junction temperature | -40 | 27 | 85 | C |
+| CLK frequency | | 50 | | MHz |
+| CLK and EN edges | | 0.1 | | ns |
+| VREF | | 1.2 | | V |
+| VREF source resistance | | | 2 | kOhm |
+| Load current | 0 | | 100 | uA |
+| Load capacitance | | 20 | | pF |
+
+The corners behind every figure are tt (typical devices, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
+
+## Results
+
+The figures below come from `signoff run signoff/hemp.toml`, run by `.ci/run` on a clean clone of revision 5444b6f. The source column says what was simulated. "Extracted pair" means the whole macro at transistor level with the unit-cell pair extracted from its layout (Magic, wiring capacitance), the other blocks as their schematics with estimated wire loads, the well parasitics in place and the sequencer co-simulated in Icarus. Bold marks a missed row.
+
+| Figure | Limit | tt | slow_cold | fast_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| enable, regulation, READY, disable and discharge | works | yes | yes | yes | extracted pair | wake |
+| wake-up, EN to VOUT within 2%, 100 uA | at most 2 us | 0.91 us | 1.48 us | 0.74 us | extracted pair | wake |
+| VOUT at no load, 10 mismatch samples | 3.201 to 3.399 V | 3.283 to 3.324 V | 3.275 to 3.307 V | 3.288 to 3.331 V | extracted pair | vout |
+| VOUT at 100 uA, 10 mismatch samples | 3.201 to 3.399 V | 3.269 to 3.313 V | 3.259 to 3.304 V | 3.277 to 3.321 V | extracted pair | vout |
+| VOUT at 100 uA at ff, 1.62 V, 85 C | 3.201 to 3.399 V | | | 3.293 V | extracted pair | vout |
+| ripple at 100 uA, peak to peak | at most 50 mV | 2.7 mV | 3.9 mV | 3.0 mV | extracted pair | steady |
+| efficiency at 100 uA | at least 20% | 22.0% | 25.4% | **18.9%** | extracted pair | steady |
+| supply power at 100 uA | at most 1.8 mW at tt | 1.50 mW | | | extracted pair | steady |
+| undershoot on a 10 to 100 uA step | at most 120 mV | 85 mV | 110 mV | 78 mV | extracted pair | loadstep |
+| settling to 1% after the step | at most 2 us | 0.50 us | 0.76 us | 0.38 us | extracted pair | loadstep |
+| ringing, last 1 us of 5 us after the step | at most 10 mV | 0.05 mV | 0.14 mV | 0.03 mV | extracted pair | loadstep |
+| phase margin of the regulation loop | at least 45 deg | 72.6 deg | 67.3 deg | 73.8 deg | extracted pair | stab |
+| shutdown current at 85 C, sequencer gates included | at most 1 uA | 0.020 uA | 0.009 uA | 0.042 uA | extracted pair, sequencer from the flow's netlist | shutdown |
+| model wake-up against the transistors | at most 15% | 1.2% | 7.4% | 3.9% | model and extracted pair | model |
+| VOUT shift from the well parasitics at 85 C, local and output ties | printed | 0.045 and 0.010 mV | 0.20 and -0.38 mV | 0.029 and 0.029 mV | extracted pair | parasitic |
+| peak PNP collector current during wake-up at 85 C, local and output ties | printed | 796 and 419 uA | 573 and 229 uA | 950 and 1138 uA | extracted pair | parasitic |
+
+The ripple is a transient figure. ngspice's devices make no noise in a transient, and no noise estimate is given here. The shutdown figure at tt is mostly the averaging error of the simulation, since the sequencer's gates leak about 1 nA there.
+
+The sequencer and its flow have no corner:
+
+| Figure | Limit | Result | Source | Bench |
+|---|---|---|---|---|
+| failed checks of the sequencer testbench, around the model | 0 | 0 of 337 | RTL and model, Icarus | seq |
+| unknown outputs after power-up with EN low and no edge | 0 | 0 | RTL, Icarus | seqreset |
+| detailed-routing violations on sky130hd | 0 | 0 | stock OpenROAD flow | flow |
+| worst setup or hold slack, 5% derate, slow and fast Liberty | at least 0 ns | 0.688 and 0.203 ns | stock OpenROAD flow | flow |
+
+## Timing
+
+The sequencer runs on CLK gated by EN, so no clock toggles inside the macro while EN is low. EN passes a two-flop synchroniser, so the times below after EN rises depend on the phase of CLK and are given in its cycles.
+
+| Event | Time | Source |
+|---|---|---|
+| EN rises to DISCHARGE low | third CLK edge, 33 to 50 ns | sequencer testbench, EN at six clock phases |
+| EN rises to DRIVE_EN high, pump clocks start | fifth CLK edge, about 80 ns | sequencer testbench, wake bench at tt |
+| EN rises to VOUT within 2% of final | 0.91, 1.48 and 0.74 us at tt, slow_cold and fast_hot | wake bench, extracted pair |
+| VOUT crosses the rising trip to PGOOD high | 350 to 550 ns (comparator filter) | model bench, schematic comparator |
+| PGOOD high to READY high | 18 CLK edges (16 clocks of PGOOD and the synchroniser) | sequencer testbench |
+| PGOOD low to READY low | 3 CLK edges | sequencer testbench |
+| EN falls to DISCHARGE high, DRIVE_EN and READY low | one gate delay | sequencer RTL, outputs gated by EN |
+| EN falls to VOUT under 0.1 V | under 1 us | wake bench, extracted pair |
+
+The rising trip of power-good sits at about 3.09 V at tt and the falling trip about 125 mV lower (model bench). A drop of VOUT under the falling trip while READY is high clears READY, and READY rises again once power-good has held for another 16 clocks. Note that the comparator's hysteresis shrinks to a few millivolts at slow_cold, so READY relies on its 16-clock count, not on the hysteresis, to ride through ripple near the trip.
+
+![Wake-up](plot_wake.png)
+
+## Integration
+
+**Supply.** VDD feeds the regulator, the clock drivers and the sequencer. At 100 uA the macro draws about 0.83 mA at tt (1.50 mW, steady bench), and during a wake-up the model's supply current peaks near 2.3 mA for a few hundred nanoseconds while VOUT charges. Decouple VDD close to the macro.
+
+**VREF.** VREF drives gates only, apart from the start-up tap, which draws about 1 uA while PGOOD is low. VOUT is 2.75 VREF, untrimmed, so any error of VREF appears 2.75 times at VOUT.
+
+**CLK.** A 50 MHz clock with fast edges is needed whenever EN is high. It can keep running while EN is low, because the clock generator gates it with EN at its first gate.
+
+**EN and READY.** Raise EN and wait for READY before you rely on VOUT. Dropping EN at any time discharges VOUT through the discharge switch, and a new wake-up starts from a discharged output.
+
+**Loading.** VOUT is rated for 0 to 100 uA with 20 pF beside the macro's own 40 pF reservoir.
+
+**Well ties and substrate.** The pump's PMOS n-wells are tied at each stage output and its NMOS switches sit in isolated p-wells over deep n-well, each tied to its stage input. During wake-up the vertical PNPs of the PMOS switches carry up to about 1.1 mA into the substrate for a few hundred nanoseconds (parasitic bench, 85 C), so place substrate taps around the macro and keep sensitive receive circuits off its substrate.
+
+## Model
+
+`model/hemp_model.sv` is a real-number SystemVerilog model of the macro for system simulation. It runs in Icarus and instantiates the sequencer's RTL, so its wake-up follows the same sequence as the silicon.
+
+| Part | Equation |
+|---|---|
+| regulator | after DRIVE_EN and a delay, VPMP moves toward the level that holds VOUT at its set point, at most at the slew rate, with a first-order time constant |
+| pump | VOUT is fed by K VPMP behind ROUT into COUT, with no reverse current |
+| divider | VOUT set point VREF x 44/16, divider current VOUT / 330 kOhm |
+| power-good | PGT = VOUT x 17/44 through a first-order filter, against a rising and a falling trip |
+| supply current | bias (start-up amplifier on or off) plus clock drivers plus the pump's VPMP draw, an offset and a gain on its output current |
+
+The model bench (`signoff sim signoff/hemp.toml model --corner CORNER`) takes every parameter from block simulations at the same corner: the pump pair clocked by the transistor clock generator at a held VPMP and two loads gives K, ROUT and the supply currents, the output node with the clocks held gives COUT, the comparator with its bias gives the trip points and filter, and the regulator's VPMP step on its pump load gives the delay, slew and time constant, fitted so that the model's pump follows VOUT of that step. It then runs the transistor wake-up and the model, and prints both wake-up times and their difference.
+
+The parameters and the agreement in the CI run named under Results:
+
+| Parameter | tt | slow_cold | fast_hot | Block run |
+|---|---|---|---|---|
+| K, open-circuit gain on VPMP | 2.967 | 2.973 | 2.962 | pump pair at a held VPMP, 10 and 100 uA |
+| ROUT | 1.70 kOhm | 1.95 kOhm | 1.52 kOhm | same |
+| VPMP current at no load, and its gain on the output current | 332 uA, 3.14 | 326 uA, 2.79 | 324 uA, 2.95 | same |
+| clock drivers' VDD current | 147 uA | 128 uA | 181 uA | same |
+| COUT | 61.8 pF | 66.7 pF | 57.2 pF | output node, clocks held, 1 MHz |
+| regulator delay from DRIVE_EN | 106 ns | 27 ns | 29 ns | regulator step on its pump load, fitted |
+| regulator slew | 2.47 V/us | 1.18 V/us | 2.95 V/us | same |
+| regulator time constant | 22 ns | 58 ns | 1.3 ns | same |
+| RMS error of the fit on VOUT | 130 mV | 240 mV | 101 mV | same |
+| rising and falling trip, at VOUT | 3.094 and 2.968 V | 3.030 and 3.025 V | 3.095 and 2.939 V | comparator with its bias |
+| comparator filter time constant | 522 ns | 554 ns | 476 ns | same |
+| bias with the start-up amplifier on and off | 88 and 42 uA | 69 and 28 uA | 110 and 58 uA | same |
+| wake-up, model and transistors | 0.920 and 0.909 us | 1.374 and 1.484 us | 0.715 and 0.744 us | model and wake-up runs |
+
+The fit trades the regulator's delay against its slew, so the two move together between corners. The fit error is large because the transistors' VOUT lingers near 0.2 V while the pump starts at low VPMP, which a pump with Voc = K VPMP cannot show. The wake-up time, which is the figure compared, agrees within 7.4%.
+
+![Model against transistors](plot_model.png)
+
+Records made with the model, too long for CI, are in Model records: wake-up time against VDD and temperature, and the average supply current of a duty-cycled radio.
+
+## Curves
+
+![Load step](plot_loadstep.png)
+
+![VOUT and efficiency against load](plot_load.png)
+
+![VOUT over mismatch samples](plot_mismatch.png)
+
+![Unit-cell pair](cp_pair.png)
+
+`make plots` redraws the curves from the runs that it names, and `make picture` redraws the layout.
