@@ -86,7 +86,7 @@ The sequencer runs on CLK gated by EN, so no clock toggles inside the macro whil
 | EN rises to DISCHARGE low | third CLK edge, 33 to 50 ns | sequencer testbench, EN at six clock phases |
 | EN rises to DRIVE_EN high, pump clocks start | fifth CLK edge, about 80 ns | sequencer testbench, wake bench at tt |
 | EN rises to VOUT within 2% of final | 0.91, 1.48 and 0.74 us at tt, slow_cold and fast_hot | wake bench, extracted pair |
-| VOUT crosses the rising trip to PGOOD high | 350 to 550 ns (comparator filter) | model bench, schematic comparator |
+| VOUT crosses the rising trip to PGOOD high | about 0.5 us, set by the comparator's filter (time constant 476 to 554 ns over corners) | model bench, schematic comparator |
 | PGOOD high to READY high | 18 CLK edges (16 clocks of PGOOD and the synchroniser) | sequencer testbench |
 | PGOOD low to READY low | 3 CLK edges | sequencer testbench |
 | EN falls to DISCHARGE high, DRIVE_EN and READY low | one gate delay | sequencer RTL, outputs gated by EN |
@@ -104,11 +104,11 @@ The rising trip of power-good sits at about 3.09 V at tt and the falling trip ab
 
 **CLK.** A 50 MHz clock with fast edges is needed whenever EN is high. It can keep running while EN is low, because the clock generator gates it with EN at its first gate.
 
-**EN and READY.** Raise EN and wait for READY before you rely on VOUT. Dropping EN at any time discharges VOUT through the discharge switch, and a new wake-up starts from a discharged output.
+**EN and READY.** Raise EN and wait for READY before you rely on VOUT. Dropping EN at any time closes the discharge switch, which takes VOUT below 0.1 V within 1 us.
 
 **Loading.** VOUT is rated for 0 to 100 uA with 20 pF beside the macro's own 40 pF reservoir.
 
-**Well ties and substrate.** The pump's PMOS n-wells are tied at each stage output and its NMOS switches sit in isolated p-wells over deep n-well, each tied to its stage input. During wake-up the vertical PNPs of the PMOS switches carry up to about 1.1 mA into the substrate for a few hundred nanoseconds (parasitic bench, 85 C), so place substrate taps around the macro and keep sensitive receive circuits off its substrate.
+**Well ties and substrate.** The pump's PMOS n-wells are tied at each stage output and its NMOS switches sit in isolated p-wells over deep n-well, each tied to its stage input. During wake-up the vertical PNPs of the PMOS switches carry up to about 0.95 mA into the substrate with these ties, and 1.1 mA with every n-well on VOUT (parasitic bench, 85 C), so place substrate taps around the macro and keep sensitive receive circuits off its substrate.
 
 ## Model
 
@@ -122,7 +122,7 @@ The rising trip of power-good sits at about 3.09 V at tt and the falling trip ab
 | power-good | PGT = VOUT x 17/44 through a first-order filter, against a rising and a falling trip |
 | supply current | bias (start-up amplifier on or off) plus clock drivers plus the pump's VPMP draw, an offset and a gain on its output current |
 
-The model bench (`signoff sim signoff/hemp.toml model --corner CORNER`) takes every parameter from block simulations at the same corner: the pump pair clocked by the transistor clock generator at a held VPMP and two loads gives K, ROUT and the supply currents, the output node with the clocks held gives COUT, the comparator with its bias gives the trip points and filter, and the regulator's VPMP step on its pump load gives the delay, slew and time constant, fitted so that the model's pump follows VOUT of that step. It then runs the transistor wake-up and the model, and prints both wake-up times and their difference.
+The model bench (`signoff sim signoff/hemp.toml model --corner CORNER`) takes every parameter from block simulations at the same corner: the pump pair clocked by the transistor clock generator at a held VPMP and two loads gives K, ROUT and the supply currents, the output node with the clocks held gives COUT, the comparator with its bias gives the trip points and filter, and the regulator's VPMP step on its pump load gives the delay, slew and time constant, fitted so that the model's pump follows VOUT of that step. It then runs the transistor wake-up and the model, and prints both wake-up times and their difference. Two values are not taken from block runs, and neither bears on the wake-up: the divider's 330 kOhm is its schematic value, and the discharge switch is a 2 kOhm default, so the model's discharge after EN falls is only indicative.
 
 The parameters and the agreement in the CI run named under Results:
 
