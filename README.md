@@ -73,7 +73,7 @@ Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capaci
 
 The undershoot is read on VOUT averaged over each clock period, as the specification's measurement rule asks, and the loadstep bench prints the raw dip, ripple included, beside it. The parasitic bench runs at 85 C at every corner's process and supply. The well parasitics move the settled output by under 0.4 mV, but the vertical PNPs carry up to 1.1 mA into the substrate during wake-up.
 
-Efficiency misses its row at fast_hot. With the schematic pair it is 22.6% there, and the wiring of the drawn pair, mostly the MIM bottom plates of the flying clocks, costs about 145 uA of supply current (Design failures, Layout of the cell pair). Three attempts with the drawn pair have not closed it, and the model bench's split of the supply current puts the rest on the switching of the flying clocks' MIM bottom plates and driver chains (Design failures, Layout of the cell pair). It stays on the pending list with its best figure.
+Efficiency misses its row at fast_hot. With the schematic pair it is 22.6% there, and the wiring of the drawn pair, mostly the MIM bottom plates of the flying clocks, costs about 145 uA of supply current. Three attempts with the drawn pair have not closed it, and the model bench's split of the supply current puts the remaining overhead on the flying-clock drivers and the nets they switch (Design failures, Layout of the cell pair). It stays on the pending list with its best figure.
 
 The model row compares the real-number model's wake-up with the transistors' at each corner, both made by the model bench in one run, with the model's parameters taken from block runs at that corner (Datasheet, Model). The sequencer's rows come from Icarus runs on the RTL, and the flow rows from one run of the stock OpenROAD flow, so none of them has a corner.
 
