@@ -135,7 +135,7 @@ CI (`.ci/run`) installs what it needs and runs `make test`. The crossings and mi
 
 ## Simulation time
 
-The whole of `.ci/run` on a clean clone of revision f1c7797 took 5169 s (86 minutes) on this machine's 8 cores, inside the 120-minute limit and far above the 35 minutes aimed at. The last thirty mismatch runs of the vout bench (`make mismatch`) shared the machine with it for its first 26 minutes. The spec group of `signoff/hemp.toml` took 4058 s of it, its three planted faults 736 s, and `signoff/cellpair.toml` (DRC, LVS, extraction, three wake runs and its planted fault) about 7 minutes. It gave the same figures as the run of revision 5444b6f quoted above. The model bench runs the transistor wake-up and seven block runs at each corner, and the 30 vout runs (10 mismatch samples at three corners, 4.5 us each) and the stability bench (13 us) are the other long poles.
+The whole of `.ci/run` on a clean clone of revision f1c7797 took 5169 s (86 minutes) on this machine's 8 cores, inside the 120-minute limit and far above the 35 minutes aimed at. The last of thirty mismatch runs of the vout bench (`make mismatch`) shared the machine with it for its first 26 minutes. The spec group of `signoff/hemp.toml` took 4058 s of it, its three planted faults 736 s, and `signoff/cellpair.toml` (DRC, LVS, extraction, three wake runs and its planted fault) about 7 minutes. It gave the same figures as the run of revision 5444b6f quoted above. The model bench runs the transistor wake-up and seven block runs at each corner, and the 30 vout runs (10 mismatch samples at three corners, 4.5 us each) and the stability bench (13 us) are the other long poles.
 
 In that run, with every core busy, the wake deck ran at about 110 s of wall time per simulated microsecond at tt (`method=trap reltol=2e-3`, whole macro at transistor level with the extracted pair and the co-simulated sequencer), the loadstep deck at about 87 s and the stability deck at about 93 s.
 
