@@ -13,6 +13,7 @@ from scipy.optimize import minimize
 
 from hemp.measure import MeasureError, mean_over, read_wrdata, wake_time
 from hemp.parasitic import NGSPICE_ERRORS, command_deck
+from hemp.runs import NUMBER
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "model"
@@ -26,7 +27,7 @@ COMPARATOR_VPMP_LOAD = 3.3e3
 STARTUP_TARGET = 0.98
 STEP_LEAST = (0.5, 2.0)
 SETTLED_V = 3e-3
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)", re.M)
+FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", re.M)
 
 
 class BenchError(Exception):
