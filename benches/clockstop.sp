@@ -10,7 +10,7 @@ HEMP READY with CLK stopped during regulation at 100 uA
 * every corner, and stays low. VOUT then sinks at about 1.6 V/us.
 .param t_clock_stop=2.515u
 
-xdut vdd 0 clk en vref vout fb fb pgood discharge drive_en clkseq hemp_analog
+xdut vdd 0 clk en vref vout fb fb pgood discharge drive_en ready clkseq hemp_analog
 xsequencer vdd power_on clkseq en pgood discharge drive_en ready hemp_sequencer
 xload vout hemp_load
 

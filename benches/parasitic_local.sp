@@ -7,9 +7,9 @@ HEMP wake-up with and without the well parasitics, n-wells tied locally
 .param t_en=100n t_off=2.7u t_step=1 iload_a=100u iload_b=100u
 
 * macro with and without parasitics
-xlocal vdd 0 clk en vref vout_local fb_local fb_local pgood_local discharge_local drive_local clkseq_local hemp_analog
+xlocal vdd 0 clk en vref vout_local fb_local fb_local pgood_local discharge_local drive_local ready_local clkseq_local hemp_analog
 xload_local vout_local hemp_load
-xlocal_bare vdd 0 clk en vref vout_local_bare fb_local_bare fb_local_bare pgood_local_bare discharge_local_bare drive_local_bare clkseq_local_bare hemp_analog_bare
+xlocal_bare vdd 0 clk en vref vout_local_bare fb_local_bare fb_local_bare pgood_local_bare discharge_local_bare drive_local_bare ready_local_bare clkseq_local_bare hemp_analog_bare
 xload_local_bare vout_local_bare hemp_load
 
 * sequencer outputs for one rise of EN

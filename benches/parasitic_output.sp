@@ -7,9 +7,9 @@ HEMP wake-up with and without the well parasitics, n-wells on VOUT
 .param t_en=100n t_off=2.7u t_step=1 iload_a=100u iload_b=100u
 
 * macro with and without parasitics
-xoutput vdd 0 clk en vref vout_output fb_output fb_output pgood_output discharge_output drive_output clkseq_output hemp_analog_output
+xoutput vdd 0 clk en vref vout_output fb_output fb_output pgood_output discharge_output drive_output ready_output clkseq_output hemp_analog_output
 xload_output vout_output hemp_load
-xoutput_bare vdd 0 clk en vref vout_output_bare fb_output_bare fb_output_bare pgood_output_bare discharge_output_bare drive_output_bare clkseq_output_bare hemp_analog_output_bare
+xoutput_bare vdd 0 clk en vref vout_output_bare fb_output_bare fb_output_bare pgood_output_bare discharge_output_bare drive_output_bare ready_output_bare clkseq_output_bare hemp_analog_output_bare
 xload_output_bare vout_output_bare hemp_load
 
 * sequencer outputs for one rise of EN

@@ -7,7 +7,7 @@ HEMP shutdown current with EN low and CLK running
 .param vdd=1.8 vref=1.2
 .param t_en=1 t_off=2 t_step=1 iload_a=100u iload_b=100u
 
-xdut vdd 0 clk en vref vout fb fb pgood discharge drive_en clkseq hemp_analog
+xdut vdd 0 clk en vref vout fb fb pgood discharge drive_en ready clkseq hemp_analog
 xload vout hemp_load
 
 * The sequencer is the flow's gate netlist, so its leakage counts. EN stays

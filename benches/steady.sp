@@ -6,7 +6,7 @@ HEMP ripple, efficiency and supply power at 100 uA
 .param vdd=1.8 vref=1.2
 .param t_step=1 iload_a=100u iload_b=100u
 
-xdut vdd 0 clk en vref vout fb fb pgood discharge drive_en clkseq hemp_analog
+xdut vdd 0 clk en vref vout fb fb pgood discharge drive_en ready clkseq hemp_analog
 xsequencer vdd power_on clkseq en pgood discharge drive_en ready hemp_sequencer
 xload vout hemp_load
 

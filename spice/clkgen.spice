@@ -1,5 +1,5 @@
 * HEMP pump clock generator
-.subckt clkgen VDD VPMP VSS CLK EN DRIVE_EN CLKSEQ A_FLY A_FLYN A_GATE A_GATEN B_FLY B_FLYN B_GATE B_GATEN
+.subckt clkgen VDD VPMP VSS CLK EN DRIVE_EN HIGH READY CLKSEQ A_FLY A_FLYN A_GATE A_GATEN B_FLY B_FLYN B_GATE B_GATEN
 
 * Every pfet_01v8 on the VDD rail has L of at least 0.2 um. At 0.15 um it
 * leaks 44 nA/um at ff, 85 C, 1.98 V, against 7 pA/um at 0.2 um.

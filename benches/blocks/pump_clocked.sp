@@ -14,7 +14,7 @@ Rclk clk_source clk 200
 Ven en 0 {supply}
 Vdrive drive 0 {supply}
 
-Xclocks vdd vpmp 0 clk en drive clkseq afly aflyn agate agaten bfly bflyn bgate bgaten clkgen
+Xclocks vdd vpmp 0 clk en drive 0 0 clkseq afly aflyn agate agaten bfly bflyn bgate bgaten clkgen
 Xpump vpmp afly aflyn agate agaten bfly bflyn bgate bgaten vout 0 pump
 Xout vout 0 0 outstage
 Cseq clkseq 0 20f

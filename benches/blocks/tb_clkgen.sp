@@ -13,7 +13,7 @@ Ven en 0 pulse(0 {supply} 10n 100p 100p 1u 2u)
 * DRIVE_EN rises with CLK high, falls in mid-pulse and returns with CLK high
 Vde de 0 pwl(0 0 40.5n 0 40.6n {supply} 247n {supply} 247.1n 0 263n 0 263.1n {supply})
 
-Xdut vdd vpmp 0 clk en de clkseq afly aflyn agate agaten bfly bflyn bgate bgaten clkgen
+Xdut vdd vpmp 0 clk en de 0 0 clkseq afly aflyn agate agaten bfly bflyn bgate bgaten clkgen
 
 * flying capacitor and boost loads, each through an ammeter
 * The far plate of a flying capacitor moves with its clock, so a driver sees

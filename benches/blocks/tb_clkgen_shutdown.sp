@@ -9,7 +9,7 @@ Vclk clk 0 pulse(0 {supply} 0 100p 100p 9.9n 20n)
 Ven en 0 0
 Vde de 0 0
 
-Xdut vdd vpmp 0 clk en de clkseq afly aflyn agate agaten bfly bflyn bgate bgaten clkgen
+Xdut vdd vpmp 0 clk en de 0 0 clkseq afly aflyn agate agaten bfly bflyn bgate bgaten clkgen
 
 * loads
 Cseq clkseq 0 20f

@@ -12,7 +12,7 @@ vclk clk 0 0
 ven en 0 0
 vpmp vpmp 0 1.1
 
-xclkgen vdd vpmp 0 clk en en clkseq a_fly a_flyn a_gate a_gaten b_fly b_flyn b_gate b_gaten clkgen
+xclkgen vdd vpmp 0 clk en en 0 0 clkseq a_fly a_flyn a_gate a_gaten b_fly b_flyn b_gate b_gaten clkgen
 xpump vpmp a_fly a_flyn a_gate a_gaten b_fly b_flyn b_gate b_gaten vout 0 pump
 xout vout 0 0 outstage
 xdiv vout fbd pgt 0 fbdiv

@@ -19,7 +19,7 @@ vpmp_source vpmp_in 0 {vpmp}
 rpmp vpmp_in vpmp 50
 cpmp vpmp 0 400p
 
-xclkgen vdd vpmp 0 clk en en clkseq a_fly a_flyn a_gate a_gaten b_fly b_flyn b_gate b_gaten clkgen
+xclkgen vdd vpmp 0 clk en en 0 0 clkseq a_fly a_flyn a_gate a_gaten b_fly b_flyn b_gate b_gaten clkgen
 xpump vpmp a_fly a_flyn a_gate a_gaten b_fly b_flyn b_gate b_gaten vout 0 pump
 
 * output: reservoir, divider, the 20 pF load and its current

@@ -25,7 +25,7 @@ vpgood pgood 0 0
 bfbi fbi 0 v = {vref} * v(vpmp) / {vpmp_final}
 
 xldo vdd 0 vref fbi en pgood drive_en vpmp nbias ldo
-xclkgen vdd vpmp 0 clk en drive_en clkseq a_fly a_flyn a_gate a_gaten b_fly b_flyn b_gate b_gaten clkgen
+xclkgen vdd vpmp 0 clk en drive_en 0 0 clkseq a_fly a_flyn a_gate a_gaten b_fly b_flyn b_gate b_gaten clkgen
 xpump vpmp a_fly a_flyn a_gate a_gaten b_fly b_flyn b_gate b_gaten vout 0 pump
 xout vout 0 0 outstage
 xdiv vout fbd pgt 0 fbdiv
