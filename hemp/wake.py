@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hemp.measure import MeasureError, crossings, read_wrdata, wake_time
+from hemp.measure import MeasureError, crossings, mean_over, read_wrdata, wake_time
 
 CLOCK_PERIOD = 20e-9
 VOUT_NOMINAL = 3.3
@@ -78,6 +78,14 @@ def ready_time(wave, vdd, wake):
     return rises[0] - start if rises else None
 
 
+def ready_error(wave, wake, ready):
+    """VOUT's error from its final value as READY rises, as a fraction, on the clock period before the rise."""
+    _, final, start, _ = wake
+    moment = start + ready
+    level = mean_over(wave["time"], wave["vout"], moment - CLOCK_PERIOD, moment)
+    return (level - final) / final
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -98,6 +106,7 @@ def main():
         print("READY never rises while enabled, so no EN-to-READY time is printed")
     else:
         print(f"t_ready_us = {ready * 1e6:.4f}")
+        print(f"ready_error_pct = {ready_error(wave, wake, ready) * 100:.3f}")
     print(f"function_ok = {0 if misses else 1}")
     return 0
 

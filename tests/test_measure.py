@@ -186,6 +186,42 @@ def test_inverted_ready_gives_no_ready_time(tmp_path, monkeypatch, capsys):
     assert "function_ok = 0" in out
 
 
+def ready_error_printed(out):
+    found = [line for line in out.split("\n") if line.startswith("ready_error_pct = ")]
+    assert len(found) == 1
+    return float(found[0].split("=")[1])
+
+
+def test_ready_error_known_answer(tmp_path, monkeypatch, capsys):
+    print("on an RC step, VOUT's error as READY rises is the mean of -exp(-t/tau) over the period before")
+    write_wrdata(tmp_path / "wake.txt", sequence_wave())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert wake.main() == 0
+    t_ready = TAU * math.log(1 / 0.06) + 17.5 * 20e-9 + 0.5e-9
+    expected = -TAU / 20e-9 * (math.exp(-(t_ready - 20e-9) / TAU) - math.exp(-t_ready / TAU)) * 100
+    assert ready_error_printed(capsys.readouterr().out) == pytest.approx(expected, abs=0.01)
+
+
+def test_ready_error_sign_of_an_overshoot(tmp_path, monkeypatch, capsys):
+    print("VOUT above its final value as READY rises must give a positive error, below it a negative one")
+    errors = []
+    for sign in (1, -1):
+        wave = sequence_wave(ready_clocks=40)
+        time = wave["time"]
+        bump = sign * 0.066 * np.exp(-np.maximum(time - 1.5e-6, 0) / 0.4e-6) * (time > 1.5e-6) * (time < T_OFF)
+        wave["vout"] = wave["vout"] + bump
+        write_wrdata(tmp_path / "wake.txt", wave)
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+        assert wake.main() == 0
+        errors.append(ready_error_printed(capsys.readouterr().out))
+    t_ready = T_EN + TAU * math.log(1 / 0.06) + 40 * 20e-9 + 0.5e-9
+    bump_pct = 0.066 * math.exp(-(t_ready - 10e-9 - 1.5e-6) / 0.4e-6) / 3.3 * 100
+    assert errors[0] > 0 > errors[1]
+    assert errors[0] - errors[1] == pytest.approx(2 * bump_pct, rel=0.03)
+
+
 def test_wake_script_fails_without_file(tmp_path, monkeypatch):
     print("the wake script must exit non-zero without its waveform")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
