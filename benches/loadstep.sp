@@ -1,5 +1,6 @@
 HEMP load step from 10 uA to 100 uA
 .include ../spice/hemp_analog.spice
+.include supplies.spice
 .include running.spice
 
 * defaults for runs by hand

@@ -1,7 +1,5 @@
 * HEMP bench harness started near regulation
 
-.include supplies.spice
-
 * enable high from the start, through a kit buffer
 ven en_in 0 {vdd}
 xen_buffer en_in 0 0 vbench vbench en sky130_fd_sc_hd__buf_2

@@ -1,5 +1,6 @@
 HEMP loop gain by injection between FBD and FBI at 0 and 100 uA
 .include ../spice/hemp_analog.spice
+.include supplies.spice
 .include running.spice
 
 * defaults for runs by hand

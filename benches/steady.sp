@@ -1,5 +1,6 @@
 HEMP ripple, efficiency and supply power at 100 uA
 .include ../spice/hemp_analog.spice
+.include supplies.spice
 .include running.spice
 
 * defaults for runs by hand

@@ -1,5 +1,6 @@
 HEMP settled output at no load and at 100 uA
 .include ../spice/hemp_analog.spice
+.include supplies.spice
 .include running.spice
 
 * defaults for runs by hand
