@@ -26,6 +26,10 @@ BUILD = Path("build/plots")
 DOC = Path("doc")
 CORNER = "tt"
 LOADS_UA = (10, 25, 50, 75, 100)
+SUPPLY_CORNER = "fast_hot"
+RISING_VDD = (1.80, 1.82, 1.84, 1.85, 1.86, 1.87, 1.88, 1.90, 1.94, 1.98)
+FALLING_VDD = (1.80, 1.82, 1.84, 1.85, 1.86, 1.88)
+SUPPLY_START = (1.72, 1.98)
 SOURCE = "schematic with the extracted pair"
 SUBTITLE = "transistor-level simulation with the extracted cell pair"
 SIZE = (8, 5)
@@ -42,6 +46,7 @@ class MacroRun:
     bench: str
     files: tuple
     at: dict = field(default_factory=dict)
+    corner: str = CORNER
 
     @property
     def out(self):
@@ -53,7 +58,7 @@ class MacroRun:
 
     def command(self):
         settings = [word for key, value in self.at.items() for word in ("--at", f"{key}={value}")]
-        return ["signoff", "sim", "-j", "1", CONFIG, self.bench, "--corner", CORNER, *settings, "--out", str(self.out)]
+        return ["signoff", "sim", "-j", "1", CONFIG, self.bench, "--corner", self.corner, *settings, "--out", str(self.out)]
 
     def folder(self):
         """The run's one point folder, which signoff names after the corner and the --at settings."""
@@ -82,6 +87,17 @@ def load_runs():
     # Both parameters are set, each by its own --at, because commas in one --at make a sweep.
     return [MacroRun(f"steady-{CORNER}-{load}u", "steady", ("steady.txt", "post.log"),
                      {"iload_a": f"{load}u", "iload_b": f"{load}u"}) for load in LOADS_UA]
+
+
+def supply_runs():
+    # Each point's supply is brought to it from below or from above, so the
+    # detector's state inside its hysteresis is the one that the branch names.
+    runs = []
+    for branch, points, start in (("rising", RISING_VDD, SUPPLY_START[0]), ("falling", FALLING_VDD, SUPPLY_START[1])):
+        for vdd in points:
+            runs.append(MacroRun(f"steady-{SUPPLY_CORNER}-{branch}-{vdd:.2f}", "steady", ("steady.txt", "post.log"),
+                                 {"vdd": f"{vdd:.3f}", "approach": f"{start - vdd:.3f}"}, SUPPLY_CORNER))
+    return runs
 
 
 def model_runs():
@@ -226,6 +242,32 @@ def plot_load():
     caption(save(fig, "plot_load.png"), folders)
 
 
+def plot_supply():
+    branches = {"rising": ([], []), "falling": ([], [])}
+    folders = []
+    for run in supply_runs():
+        folder = run.folder()
+        branch = run.name.split("-")[2]
+        vdd = float(run.at["vdd"])
+        branches[branch][0].append(vdd)
+        branches[branch][1].append(printed_figure(folder / "post.log", "efficiency_pct"))
+        folders.append(folder)
+
+    fig, (axis,) = figure()
+    for branch, marker, label in (("rising", "o", f"VDD brought up from {SUPPLY_START[0]:g} V"),
+                                  ("falling", "s", f"VDD brought down from {SUPPLY_START[1]:g} V")):
+        supplies, efficiencies = branches[branch]
+        axis.plot(supplies, efficiencies, marker=marker, label=label)
+    axis.axhline(20, color="tab:red", linestyle="--", label="specification, at least 20%")
+    axis.set_xlabel("VDD (V)")
+    axis.set_ylabel("Efficiency at 100 uA (%)")
+    axis.legend(loc="lower right", fontsize="small")
+    axis.grid(alpha=0.3)
+    axis.set_title(f"Power efficiency against VDD across the supply detector's trips, ff and 85 C\n{SUBTITLE}",
+                   fontsize="medium")
+    caption(save(fig, "plot_supply.png"), folders, corner=SUPPLY_CORNER)
+
+
 def plot_mismatch():
     out = mismatch.out_folder("vout", CORNER)
     table = out / "spec" / "values.csv"
@@ -293,6 +335,7 @@ PLOTS = {
     "load": (load_runs, plot_load),
     "mismatch": (lambda: [], plot_mismatch),
     "model": (model_runs, plot_model),
+    "supply": (supply_runs, plot_supply),
 }
 
 
