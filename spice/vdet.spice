@@ -52,7 +52,7 @@ xunit31 bot19 hys VSS sky130_fd_pr__res_high_po w=0.35 l=85
 xunit32 hys VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85
 xhys_sw hys highb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair, 3.4 mV Vt mismatch per device over sqrt(8 um2)
+* input pair, weak inversion, 1.2 mV of Vt mismatch each
 xin1 side1 tap tail VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin2 side2 VREF tail VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

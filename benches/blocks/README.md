@@ -42,6 +42,8 @@ The first three are the sign-off corners. The others are the crossings that `mak
 | `ldo_shutdown` | ldo, pgcomp, fbdiv | supply current with EN low | fast_hot |
 | `pgcomp_trip` | pgcomp behind the divider's 237 kOhm | trip points and hysteresis at VOUT, decision time and supply current | tt |
 | `fbdiv_match` | fbdiv | spread of the set point VREF x 44/16 over 100 fixed-seed mismatch samples, and the divider current | tt |
+| `vdet_trip` | vdet | rising and falling trips in VDD and the hysteresis from a 1 mV/us triangle, supply current with EN high below and above the trip and with EN low at the corner's supply, settling from EN with VDD above the trip, the ready delay against the divider's and the bias's settling, and HIGH's highest level while it must stay low | every corner |
+| `vdet_match` | vdet | mean, sigma, least and greatest rising trip and least hysteresis over 50 fixed-seed mismatch samples | tt, slow_cold and fast_hot |
 | `tb_clkgen` | clkgen | edges, crossings, non-overlap, dead time at each edge, when both flying nodes finish each edge, and supply current | tt |
 | `tb_clkgen_shutdown` | clkgen | supply current with EN low and CLK running | fast_hot |
 | `outstage_discharge` | outstage | discharge time of VOUT | slow_cold |
