@@ -9,8 +9,8 @@ xenbuf_n enbuf enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1
 
 * The divider hangs from VDD through this switch, so with EN low its taps sit
 * at VSS and on EN rising the tap comes up from below. A divider that is still
-* settling can then only delay HIGH, never raise it early. The switch's 2 to
-* 3 kOhm move the trip up by about 2 mV.
+* settling can then only delay HIGH, never raise it early. The switch's
+* 2.2 kOhm moves the trip up by 1.6 mV.
 xdiv_sw divtop enb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Divider, 32 units of 86 kOhm (0.70 uA at 1.86 V). The tap has 20 units below
@@ -77,15 +77,15 @@ xcopy_n nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 xsink out nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xout out side1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Hold side1 high and out low until READY. Released earlier, side1 can fall
+* Hold side1 high and out low until ready. Released earlier, side1 can fall
 * while the mirror is still coming up, and HIGH then latches high through the
 * hysteresis with VDD inside the band.
 xhold1 side1 ready VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold2 side2 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_out out rcb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Ready delay, 1 MOhm into about 1 pF, reset as soon as EN falls. The pfet in
-* accumulation holds its capacitance over corners, so the delay follows the
+* Ready delay, 1 MOhm into about 1 pF, reset as soon as EN falls. The pfet, its
+* well at VSS, works in accumulation and holds its capacitance over corners, so the delay follows the
 * divider's settling, which is mostly the poly string's own RC. An nfet in
 * inversion gave only 1.2 times the divider's settling time at ss, -40 C.
 xdel_r enbuf rc VSS sky130_fd_pr__res_high_po w=0.35 l=1000

@@ -34,7 +34,7 @@ let ready_ns = (t_ready - 0.5u)*1e9
 
 * Start with VDD inside the band. The divider has settled once its tap is
 * within 1 mV of its final level, and the comparator's bias once the mirror
-* node has come within 10 mV of where it stands when READY releases it.
+* node has come within 10 mV of where it stands when ready releases it.
 meas tran t_ready_band when v(xdet.ready)=0.975 rise=1 from=5u to=8u
 meas tran tap_end find v(xdet.tap) at=7.9u
 meas tran side2_ready find v(xdet.side2) at=t_ready_band
