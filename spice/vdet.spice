@@ -84,10 +84,11 @@ xhold1 side1 ready VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1
 xhold2 side2 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_out out rcb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Ready delay, 1 MOhm into about 1 pF, reset as soon as EN falls. The pfet, its
-* well at VSS, works in accumulation and holds its capacitance over corners, so the delay follows the
-* divider's settling, which is mostly the poly string's own RC. An nfet in
-* inversion gave only 1.2 times the divider's settling time at ss, -40 C.
+* Ready delay, 1 MOhm into about 1 pF, reset as soon as EN falls. The pfet,
+* its well at VSS, works in accumulation and holds its capacitance over
+* corners, so the delay follows the divider's settling, which is mostly the
+* poly string's own RC. An nfet in inversion gave only 1.2 times the
+* divider's settling time at ss, -40 C.
 xdel_r enbuf rc VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 xdel_c VSS rc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=11 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdel_rst rc enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
