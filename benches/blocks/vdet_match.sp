@@ -23,9 +23,12 @@ let index = 0
 let rise = vector(samples)
 let fall = vector(samples)
 
-* one fixed seed for each sample
+* One fixed seed for each sample. The setseed command is used because setting
+* rndseed before reset does not repeat the draws from run to run, and seeds
+* start at 1 because setseed 0 does not repeat either.
 dowhile index < samples
-  set rndseed = $&index
+  let seed = index + 1
+  setseed $&seed
   reset
   save VDD HIGH
   tran 10n 123u 0 50n
