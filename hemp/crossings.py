@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path("build/crossings")
 
 # shortest testbench of each block
-BLOCK_BENCHES = {"ldo": "ldo_stab", "pgcomp": "pgcomp_trip", "clkgen": "tb_clkgen", "outstage": "outstage_discharge",
+BLOCK_BENCHES = {"ldo": "ldo_stab", "pgcomp": "pgcomp_trip", "clkgen": "tb_clkgen", "outstage": "outstage_discharge", "vdet": "vdet_trip",
                  "pump": "pump_steady"}
 
 # crossing corner, then the signoff arguments that reach it for the macro

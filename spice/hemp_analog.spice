@@ -3,6 +3,7 @@
 .include pgcomp.spice
 .include fbdiv.spice
 .include clkgen.spice
+.include vdet.spice
 .include outstage.spice
 .include pump.spice
 
@@ -12,7 +13,8 @@
 xldo VDD VSS VREF FBI EN PGOOD DRIVE_EN VPMP NBIAS ldo
 xpgcomp VDD VSS VREF PGT NBIAS EN PGOOD pgcomp
 xfbdiv VOUT FBD PGT VSS fbdiv
-xclkgen VDD VPMP VSS CLK EN DRIVE_EN VSS READY CLKSEQ A_FLY A_FLYN A_GATE A_GATEN B_FLY B_FLYN B_GATE B_GATEN clkgen
+xvdet VDD VSS VREF EN HIGH vdet
+xclkgen VDD VPMP VSS CLK EN DRIVE_EN HIGH READY CLKSEQ A_FLY A_FLYN A_GATE A_GATEN B_FLY B_FLYN B_GATE B_GATEN clkgen
 xoutstage VOUT DISCHARGE VSS outstage
 
 * wire load estimates, about 0.1 fF/um of metal 2
@@ -21,6 +23,8 @@ cw_nbias NBIAS VSS 10f
 cw_fbd FBD VSS 10f
 cw_pgt PGT VSS 10f
 cw_pgood PGOOD VSS 15f
+cw_high HIGH VSS 10f
+cw_ready READY VSS 15f
 cw_vpmp VPMP VSS 60f
 cw_a_fly A_FLY VSS 20f
 cw_a_flyn A_FLYN VSS 20f

@@ -15,9 +15,11 @@ let index = 0
 let vset = vector(samples)
 let divider = vector(samples)
 
-* one fixed seed for each sample
+* One fixed seed for each sample, from 1. Setting rndseed before reset does
+* not repeat the draws from run to run, and setseed 0 does not repeat either.
 dowhile index < samples
-  set rndseed = $&index
+  let seed = index + 1
+  setseed $&seed
   reset
   op
   let vset[index] = 1.2*3.3/v(FBD)
