@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path("build/crossings")
 
 # shortest testbench of each block
-BLOCK_BENCHES = {"ldo": "ldo_stab", "pgcomp": "pgcomp_trip", "clkgen": "tb_clkgen", "outstage": "outstage_discharge", "vdet": "vdet_trip",
-                 "pump": "pump_steady"}
+BLOCK_BENCHES = {"ldo": "ldo_stab", "pgcomp": "pgcomp_trip", "clkgen": "tb_clkgen", "outstage": "outstage_discharge",
+                 "pump": "pump_steady", "vdet": "vdet_trip"}
 
 # crossing corner, then the signoff arguments that reach it for the macro
 MACRO_CORNERS = {
