@@ -26,32 +26,44 @@ def switch_charge(time, current, source_drain, start, stop):
     return forward, reverse
 
 
+def period_charge(path):
+    """Forward and reverse charge a clock period through the eight PMOS switches, over the run's last whole periods."""
+    columns = [f"{part}_{name}" for name in SWITCHES for part in ("id", "vds")]
+    wave = read_wrdata(path, columns)
+    time = wave["time"]
+
+    # take the last whole clock periods of the run
+    stop = (time[-1] // CLOCK_PERIOD) * CLOCK_PERIOD
+    start = stop - PERIODS * CLOCK_PERIOD
+    if start < time[0]:
+        raise MeasureError(f"{path}: the run is shorter than {PERIODS} clock periods")
+
+    # sum switch charge per clock period
+    forward = reverse = 0.0
+    for name in SWITCHES:
+        ahead, back = switch_charge(time, wave[f"id_{name}"], wave[f"vds_{name}"], start, stop)
+        forward += ahead / PERIODS
+        reverse += back / PERIODS
+    if forward <= 0:
+        raise MeasureError(f"{path}: no charge flows forward through the switches")
+    return forward, reverse
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(argv[0] if argv else ".")
-    print(f"reading {folder / 'switches.txt'}")
-    try:
-        columns = [f"{part}_{name}" for name in SWITCHES for part in ("id", "vds")]
-        wave = read_wrdata(folder / "switches.txt", columns)
-        time = wave["time"]
-
-        # take the last whole clock periods of the run
-        stop = (time[-1] // CLOCK_PERIOD) * CLOCK_PERIOD
-        start = stop - PERIODS * CLOCK_PERIOD
-        if start < time[0]:
-            raise MeasureError(f"the run is shorter than {PERIODS} clock periods")
-
-        # sum switch charge per clock period
-        forward = reverse = 0.0
-        for name in SWITCHES:
-            ahead, back = switch_charge(time, wave[f"id_{name}"], wave[f"vds_{name}"], start, stop)
-            forward += ahead / PERIODS
-            reverse += back / PERIODS
-    except MeasureError as error:
-        print(f"switch charge measurement failed: {error}")
-        return 1
-    print(f"forward_charge_pc = {forward * 1e12:.4f}")
-    print(f"reverse_charge_pc = {reverse * 1e12:.4f}")
+    found = {}
+    for label, name in (("", "switches.txt"), ("_equalised", "switches_equalised.txt")):
+        print(f"reading {folder / name}")
+        try:
+            found[label] = period_charge(folder / name)
+        except MeasureError as error:
+            print(f"switch charge measurement failed: {error}")
+            return 1
+    for label, (forward, reverse) in found.items():
+        print(f"forward_charge_pc{label} = {forward * 1e12:.4f}")
+        print(f"reverse_charge_pc{label} = {reverse * 1e12:.4f}")
+        print(f"reverse_share_pct{label} = {reverse / forward * 100:.4f}")
     return 0
 
 

@@ -11,7 +11,15 @@ from hemp import switches
 from hemp.switches import SWITCHES
 
 
-def write(folder, back_peak=0.0, rows=None):
+def write(folder, back_peak=0.0, rows=None, equalised_back_peak=None, name="switches.txt"):
+    """Both runs of the deck, the equaliser's with its own reverse current (by default the same)."""
+    write_run(folder / name, back_peak, rows)
+    if name == "switches.txt":
+        peak = back_peak if equalised_back_peak is None else equalised_back_peak
+        write_run(folder / "switches_equalised.txt", peak, rows)
+
+
+def write_run(path, back_peak, rows):
     time = np.linspace(0, 1.2e-6, 12001)
     phase = (time / 20e-9) % 1
     columns = {"time": time}
@@ -27,7 +35,7 @@ def write(folder, back_peak=0.0, rows=None):
             source_drain = np.where(backward, -0.02, source_drain)
         columns[f"id_{name}"] = current
         columns[f"vds_{name}"] = source_drain
-    write_wrdata(folder / "switches.txt", columns, rows)
+    write_wrdata(path, columns, rows)
 
 
 def figures(folder, capsys):
@@ -84,4 +92,21 @@ def test_missing_direction_fails(tmp_path, capsys):
 def test_short_run_fails(tmp_path, capsys):
     print("a run shorter than 20 periods must fail")
     write(tmp_path, rows=200)
+    assert figures(tmp_path, capsys)[0] != 0
+
+
+def test_equalised_run_apart(tmp_path, capsys):
+    print("the reverse charge of each run is printed under its own name, whichever run has more")
+    for plain, equalised in ((1e-3, 5e-6), (5e-6, 1e-3)):
+        write(tmp_path, back_peak=plain, equalised_back_peak=equalised)
+        found = figures(tmp_path, capsys)[1]
+        assert found["reverse_charge_pc"] == pytest.approx(2.0 if plain > equalised else 0.01, rel=0.05)
+        assert found["reverse_charge_pc_equalised"] == pytest.approx(2.0 if equalised > plain else 0.01, rel=0.05)
+        assert found["reverse_share_pct_equalised"] == pytest.approx(found["reverse_charge_pc_equalised"] / 4.0 * 100, rel=0.01)
+
+
+def test_missing_equalised_run_fails(tmp_path, capsys):
+    print("a folder without the equalised run must fail")
+    write(tmp_path)
+    (tmp_path / "switches_equalised.txt").unlink()
     assert figures(tmp_path, capsys)[0] != 0

@@ -13,8 +13,12 @@ Vclk clk_source 0 pulse(0 {supply} 1n 100p 100p 9.9n 20n)
 Rclk clk_source clk 200
 Ven en 0 {supply}
 Vdrive drive 0 {supply}
+.csparam vd={supply}
 
-Xclocks vdd vpmp 0 clk en drive 0 0 clkseq afly aflyn agate agaten bfly bflyn bgate bgaten clkgen
+* equaliser enable (HIGH and READY), low for the first run and high for the second
+Veq equalise 0 0
+
+Xclocks vdd vpmp 0 clk en drive equalise equalise clkseq afly aflyn agate agaten bfly bflyn bgate bgaten clkgen
 Xpump vpmp afly aflyn agate agaten bfly bflyn bgate bgaten vout 0 pump
 Xout vout 0 0 outstage
 Cseq clkseq 0 20f
@@ -39,6 +43,14 @@ save v(vout)
 + @m.xpump.xpair.xb.xp1b.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xpump.xpair.xb.xp1b.msky130_fd_pr__pfet_g5v0d10v5[vds]
 + @m.xpump.xpair.xb.xp2a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xpump.xpair.xb.xp2a.msky130_fd_pr__pfet_g5v0d10v5[vds]
 + @m.xpump.xpair.xb.xp2b.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xpump.xpair.xb.xp2b.msky130_fd_pr__pfet_g5v0d10v5[vds]
+
+* run once with the equaliser off and once with it on
+let runs = 2
+let run = 0
+dowhile run < runs
+if run eq 1
+  alter veq = $&vd
+end
 tran 20p 1.2u
 meas tran vout_mean avg v(vout) from=0.8u to=1.2u
 
@@ -61,7 +73,14 @@ let id_b2a = @m.xpump.xpair.xb.xp2a.msky130_fd_pr__pfet_g5v0d10v5[id]
 let vds_b2a = @m.xpump.xpair.xb.xp2a.msky130_fd_pr__pfet_g5v0d10v5[vds]
 let id_b2b = @m.xpump.xpair.xb.xp2b.msky130_fd_pr__pfet_g5v0d10v5[id]
 let vds_b2b = @m.xpump.xpair.xb.xp2b.msky130_fd_pr__pfet_g5v0d10v5[vds]
-wrdata switches.txt id_a1a vds_a1a id_a1b vds_a1b id_a2a vds_a2a id_a2b vds_a2b
+if run eq 0
+  wrdata switches.txt id_a1a vds_a1a id_a1b vds_a1b id_a2a vds_a2a id_a2b vds_a2b
 + id_b1a vds_b1a id_b1b vds_b1b id_b2a vds_b2a id_b2b vds_b2b
+else
+  wrdata switches_equalised.txt id_a1a vds_a1a id_a1b vds_a1b id_a2a vds_a2a id_a2b vds_a2b
++ id_b1a vds_b1a id_b1b vds_b1b id_b2a vds_b2a id_b2b vds_b2b
+end
+let run = run + 1
+end
 .endc
 .end
