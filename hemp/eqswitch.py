@@ -52,8 +52,8 @@ def main():
     except MeasureError as error:
         print(f"equaliser switch measurement failed: {error}")
         return 1
-    print(f"trip_rise_v = {np.interp(rise, time, wave['vdd']):.4f}")
-    print(f"trip_fall_v = {np.interp(fall, time, wave['vdd']):.4f}")
+    print(f"vdd_high_rise_v = {np.interp(rise, time, wave['vdd']):.4f}")
+    print(f"vdd_high_fall_v = {np.interp(fall, time, wave['vdd']):.4f}")
     print(f"step_on_mv = {step_on * 1e3:.3f}")
     print(f"step_off_mv = {step_off * 1e3:.3f}")
     print(f"step_mv = {max(step_on, step_off) * 1e3:.3f}")

@@ -54,11 +54,11 @@ def test_worst_in_either_order(tmp_path, monkeypatch, capsys):
 
 
 def test_trips_read_on_vdd(tmp_path, monkeypatch, capsys):
-    print("the trips are VDD where HIGH switches: 1.865 V rising and 1.865 V falling on this ramp")
+    print("VDD is read where HIGH switches: 1.865 V as it rises and as it falls on this ramp")
     status, figures = run(tmp_path, monkeypatch, capsys, switch_wave(0, 0))
     assert status == 0
-    assert figures["trip_rise_v"] == pytest.approx(1.865, abs=1e-3)
-    assert figures["trip_fall_v"] == pytest.approx(1.865, abs=1e-3)
+    assert figures["vdd_high_rise_v"] == pytest.approx(1.865, abs=1e-3)
+    assert figures["vdd_high_fall_v"] == pytest.approx(1.865, abs=1e-3)
 
 
 def test_pgood_drop_is_seen(tmp_path, monkeypatch, capsys):
