@@ -75,16 +75,124 @@ Xm4 xnb xd xnbm VDD sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps
 * wire load estimate
 Cw_xnb xnb VSS 10f
 
-* output slices
-Xsa VDD VPMP VSS xa A_FLY A_GATE clkgen_slice
-Xsan VDD VPMP VSS xna A_FLYN A_GATEN clkgen_slice
-Xsb VDD VPMP VSS xb B_FLY B_GATE clkgen_slice
-Xsbn VDD VPMP VSS xnb B_FLYN B_GATEN clkgen_slice
+* equaliser request, HIGH AND READY AND DRIVE_EN, active low
+* DRIVE_EN is in the gate so that the request is withdrawn whenever the
+* enable flops are cleared, and nothing fights their clear.
+Xh1 hrn HIGH h1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xh2 h1 READY h2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xh3 h2 DRIVE_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xh4 hrn HIGH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xh5 hrn READY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xh6 hrn DRIVE_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output cells, each sampling the request on its own phase
+Xca VDD VPMP VSS xa xna deb hrn A_FLY A_FLYN A_GATE A_GATEN clkgen_cell
+Xcb VDD VPMP VSS xb xnb deb hrn B_FLY B_FLYN B_GATE B_GATEN clkgen_cell
 .ends clkgen
 
 
+* Clocks of one pump cell, with the flying equaliser
+.subckt clkgen_cell VDD VPMP VSS PH PHN DEB HRN FLY FLYN GATE GATEN
+
+* slices, each final stage stopped by the other edge's arm signal
+Xs VDD VPMP VSS PH FLY GATE nu nd jnu sdx f2nx fpx clkgen_slice
+Xsn VDD VPMP VSS PHN FLYN GATEN nd nu jnd sdy f2ny fpy clkgen_slice
+
+* request flop, master open while PH is low
+* PH and PHN are the phase pair, so the flop needs no clock inverter of its
+* own. Its output changes just after PH rises, ahead of the hold-off chains,
+* so no join starts or stops inside an edge.
+Xe1 m1 HRN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xe2 m PH m1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xe3 m PHN m2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xe4 m2 HRN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xe5 m DEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xe6 s1 m VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xe7 ne PHN s1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xe8 ne PH s2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xe9 s2 m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xe10 e ne VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xe11 e ne VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* slave keeper
+Xe12 ne e VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xe13 ne e VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* next edge to join, q high for the rising PH edge
+* The weak pfets let a comparator flip the latch alone. Only the falling
+* side of each flip is fast, and that side releases the held stages.
+Xq1 q qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xq2 q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xq3 qb q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xq4 qb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xq5 q cu VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xq6 qb cd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cleared with the request low, so the first join is on a falling PH edge
+Xq7 q ne VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* arm the rising PH edge
+Xa1 nu e VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xa2 nu q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xa3 nu q a1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xa4 a1 e VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xa5 u nu VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xa6 u nu VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* arm the falling PH edge
+Xb1 nd e VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xb2 nd qb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xb3 nd qb b1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xb4 b1 e VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xb5 d nd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xb6 d nd VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* join on the rising PH edge once both drivers have let go
+* fpy high is FLYN's pfet off, f2nx high is FLY's nfet off. sdx keeps the
+* stack from firing on the tail of the falling edge, when the same drivers
+* are still let go.
+Xj1 jnu u VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xj2 jnu sw VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xj3 jnu fpy j1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xj4 j1 f2nx j2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xj5 j2 sdx j3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xj6 j3 u VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* join on the falling PH edge
+Xk1 jnd d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xk2 jnd sw VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xk3 jnd fpx k1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xk4 k1 f2ny k2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xk5 k2 sdy k3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xk6 k3 d VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* equalising switch
+Xw1 sw jnu VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xw2 sw jnd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xw3 sw jnu w1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xw4 w1 jnd VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsw FLY sw FLYN VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.24 as=3.24 pd=13.2 ps=13.2
+
+* end of the rising PH edge's join, FLY just below FLYN
+* The 6:1 pair trips while FLY is still below FLYN. It is powered only while
+* jnu is low, and its output is held low otherwise.
+Xcu1 tu jnu VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcu2 au FLY tu tu sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcu3 cu FLYN tu tu sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xcu4 au au VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcu5 cu au VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcu6 cu jnu VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* end of the falling PH edge's join, FLYN just below FLY
+Xcd1 td jnd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcd2 ad FLYN td td sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcd3 cd FLY td td sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xcd4 ad ad VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcd5 cd ad VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcd6 cd jnd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends clkgen_cell
+
+
 * One flying clock and its gate clock
-.subckt clkgen_slice VDD VPMP VSS S FLY GATE
+.subckt clkgen_slice VDD VPMP VSS S FLY GATE RUNP RUNN HOLD SD F2N FP
 
 * hold-off for the flying chain, long channels for delay
 * It delays FLY against the gate clock's rise, which follows S directly.
@@ -95,8 +203,8 @@ Xp3 sc sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.
 Xp4 sc sb VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
 Xp5 se sc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xp6 se sc VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
-Xp7 sd se VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xp8 sd se VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xp7 SD se VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xp8 SD se VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * flying chain on VPMP, taper about 5
 * The far plate of each flying capacitor moves with the driven one, so the
@@ -104,16 +212,29 @@ Xp8 sd se VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4
 * a quarter of what 1.5 ns edges into 24 pF would need (VPMP table, 1.15 V,
 * tt, fanout 16), because its own gate charge is drawn from VPMP every cycle.
 * Wp/Wn of 4 roughly matches rise to fall, so the pair crosses near mid-swing.
-Xf1 f1 sd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xf2 f1 sd VPMP VPMP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xf3 f2 f1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xf4 f2 f1 VPMP VPMP sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xf5 f3 f2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xf6 f3 f2 VPMP VPMP sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=7.56 as=7.56 pd=30.8 ps=30.8
-Xf7 FLY f3 VSS VSS sky130_fd_pr__nfet_01v8 w=35 l=0.15 ad=9.45 as=9.45 pd=38.5 ps=38.5
-Xf8 FLY f3 VPMP VPMP sky130_fd_pr__pfet_01v8 w=140 l=0.15 ad=37.8 as=37.8 pd=154 ps=154
-* wire load estimate, final stage gates
-Cw_f3 f3 VSS 20f
+Xf1 f1p SD fk VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xf2 f1p SD VPMP VPMP sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xf3 f2p f1p VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xf4 f2p f1p VPMP VPMP sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+Xf5 FP f2p VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38
+Xf6 FP f2p VPMP VPMP sky130_fd_pr__pfet_01v8 w=22.4 l=0.15 ad=6.048 as=6.048 pd=24.64 ps=24.64
+Xf8 FLY FP VPMP VPMP sky130_fd_pr__pfet_01v8 w=140 l=0.15 ad=37.8 as=37.8 pd=154 ps=154
+* first stage stopped while RUNP is low, which holds the final pfet off
+Xf9 fk RUNP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* final nfet's chain, a quarter of the pfet's
+Xn1 f1n SD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xn2 f1n SD VPMP VPMP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xn3 F2N f1n nk VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xn4 F2N f1n VPMP VPMP sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xn5 fn F2N VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xn6 fn F2N VPMP VPMP sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
+Xf7 FLY fn VSS VSS sky130_fd_pr__nfet_01v8 w=35 l=0.15 ad=9.45 as=9.45 pd=38.5 ps=38.5
+* second stage stopped while RUNN is low, which holds the final nfet off
+Xn7 nk RUNN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wire load estimates, final stage gates
+Cw_fp FP VSS 16f
+Cw_fn fn VSS 4f
 
 * gate clock falls only once FLY is above the nfet threshold
 * The pull-up follows S alone, so the gate clock rises as soon as S falls
@@ -123,6 +244,8 @@ Xg2 sn S sm VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 Xg3 sm FLY VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * weak keeper while FLY is still low
 Xg4 sn g1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* gate clock held off while the flying pair is joined
+Xg9 sn HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * gate clock driver
 * Sized from the VDD table (1.8 V, tt, fanout 16) for 1 ns edges into 2 pF,
