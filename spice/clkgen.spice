@@ -168,7 +168,7 @@ Xu16 u5 gou VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * the pair trip while FLY is still below FLYN. It is powered only while jnu
 * is low. cu stays high after the join until the arm falls, so the stack
 * cannot fire again.
-Xu17 tu jnu VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xu17 tu jnu VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xu18 ru FLY tu tu sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu19 cu FLYN tu tu sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 Xu20 ru ru VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -212,7 +212,7 @@ Xd15 d4 f2ny d5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 Xd16 d5 god VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * comparator, cd rises as FLYN comes within the offset of FLY
-Xd17 td jnd VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xd17 td jnd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xd18 rd FLYN td td sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xd19 cd FLY td td sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 Xd20 rd rd VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -237,7 +237,7 @@ Xw3 sw jnu w1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=
 Xw4 w1 jnd VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xw5 nsw sw VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xw6 nsw sw VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xsw FLY sw FLYN VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=3.78 as=3.78 pd=15.4 ps=15.4
+Xsw FLY sw FLYN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.32 as=4.32 pd=17.6 ps=17.6
 .ends clkgen_cell
 
 
@@ -271,8 +271,8 @@ Xf8 FLY FP VPMP VPMP sky130_fd_pr__pfet_01v8 w=140 l=0.15 ad=37.8 as=37.8 pd=154
 
 * copy of the chain for the pull-down of FP, first stage stopped while RUNP
 * is low, which leaves FP floating high
-Xf11 f1q SD fk VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xf12 f1q SD VPMP VPMP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xf11 f1q SD fk VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xf12 f1q SD VPMP VPMP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xf9 fk RUNP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xf13 f2q f1q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xf14 f2q f1q VPMP VPMP sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
