@@ -95,8 +95,8 @@ Xcb VDD VPMP VSS xb xnb deb hrn B_FLY B_FLYN B_GATE B_GATEN clkgen_cell
 .subckt clkgen_cell VDD VPMP VSS PH PHN DEB HRN FLY FLYN GATE GATEN
 
 * slices, each final stage stopped by the other edge's arm signal
-Xs VDD VPMP VSS PH FLY GATE nu nd nsw relu sdx f2nx fpx clkgen_slice
-Xsn VDD VPMP VSS PHN FLYN GATEN nd nu nsw reld sdy f2ny fpy clkgen_slice
+Xs VDD VPMP VSS PH FLY GATE nu nd nsw relu tn tp sdx f2nx fpx clkgen_slice
+Xsn VDD VPMP VSS PHN FLYN GATEN nd nu nsw reld tn tp sdy f2ny fpy clkgen_slice
 
 * request flop, master open while PH is low
 * PH and PHN are the phase pair, so the flop needs no clock inverter of its
@@ -107,18 +107,22 @@ Xe2 m PH m1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42
 Xe3 m PHN m2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xe4 m2 HRN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xe5 m DEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xe6 s1 m VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xe7 ns PHN s1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xe6 s1 m VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xe7 ns PHN s1 VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
 Xe8 ns PH s2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xe9 s2 m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xe10 e ns VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xe11 e ns VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * slave keeper
-Xe12 ns e VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xe13 ns e VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* buffered complement
+Xe12 ns e VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xe13 ns e VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* buffered complement, and the ties' own pair
 Xe14 ne e VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xe15 ne e VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xe16 tn e VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xe17 tn e VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xe18 tp tn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xe19 tp tn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * next edge to join, q high for the rising PH edge
 * cu ends a rising-edge join and cd a falling-edge one. The request low
@@ -242,7 +246,7 @@ Xsw FLY sw FLYN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.32 as=4.32 pd=1
 
 
 * One flying clock and its gate clock
-.subckt clkgen_slice VDD VPMP VSS S FLY GATE RUNP RUNN HOLD REL SD F2N FP
+.subckt clkgen_slice VDD VPMP VSS S FLY GATE RUNP RUNN HOLD REL TIEN TIEP SD F2N FP
 
 * hold-off for the flying chain, long channels for delay
 * It delays FLY against the gate clock's rise, which follows S directly.
@@ -271,8 +275,8 @@ Xf8 FLY FP VPMP VPMP sky130_fd_pr__pfet_01v8 w=140 l=0.15 ad=37.8 as=37.8 pd=154
 
 * copy of the chain for the pull-down of FP, first stage stopped while RUNP
 * is low, which leaves FP floating high
-Xf11 f1q SD fk VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xf12 f1q SD VPMP VPMP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xf11 f1q SD fk VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xf12 f1q SD VPMP VPMP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xf9 fk RUNP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xf13 f2q f1q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xf14 f2q f1q VPMP VPMP sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
@@ -290,6 +294,13 @@ Xn6 fn F2N VPMP VPMP sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=1
 Xf7 FLY fn VSS VSS sky130_fd_pr__nfet_01v8 w=35 l=0.15 ad=9.45 as=9.45 pd=38.5 ps=38.5
 * second stage stopped while RUNN is low, which holds the final nfet off
 Xn7 nk RUNN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* final stage gates and the pull-down's inputs tied while the request is off
+* With them tied the slice switches as the single chain did, and between
+* edges the tied nodes are equal, so the ties open and close cleanly.
+Xt1 FP TIEN fn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xt2 FP TIEP fn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xt3 f2p TIEN f2q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xt4 f2p TIEP f2q VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * wire load estimates, final stage gates
 Cw_fp FP VSS 16f
 Cw_fn fn VSS 4f
