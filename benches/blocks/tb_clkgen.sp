@@ -222,7 +222,7 @@ meas tran i_vpmp_after avg i(vpmp) from=520n to=560n
 let vdd_own_eq = -i_vdd_eq - i_gate_load_eq
 let eq_vdd_own = vdd_own_eq - vdd_own
 
-* enable taken by each cell just after its phase rises, ahead of the hold-off
+* enable taken by each cell just after its phase falls, ahead of the hold-off
 * Each lag is from the cell's phase edge to its enable flop's output. The
 * first and last joins of each cell, and its shortest, are whole joins.
 meas tran a_en_on when v(xdut.xca.e)=$&d50 rise=1 td=320n
@@ -233,10 +233,10 @@ let a_en_on_early = a_en_on - 3n
 let b_en_on_early = b_en_on - 3n
 let a_en_off_early = a_en_off - 3n
 let b_en_off_early = b_en_off - 3n
-meas tran a_ph_on when v(xdut.xa)=$&d50 rise=1 td=$&a_en_on_early
-meas tran b_ph_on when v(xdut.xb)=$&d50 rise=1 td=$&b_en_on_early
-meas tran a_ph_off when v(xdut.xa)=$&d50 rise=1 td=$&a_en_off_early
-meas tran b_ph_off when v(xdut.xb)=$&d50 rise=1 td=$&b_en_off_early
+meas tran a_ph_on when v(xdut.xa)=$&d50 fall=1 td=$&a_en_on_early
+meas tran b_ph_on when v(xdut.xb)=$&d50 fall=1 td=$&b_en_on_early
+meas tran a_ph_off when v(xdut.xa)=$&d50 fall=1 td=$&a_en_off_early
+meas tran b_ph_off when v(xdut.xb)=$&d50 fall=1 td=$&b_en_off_early
 let a_en_on_lag = a_en_on - a_ph_on
 let b_en_on_lag = b_en_on - b_ph_on
 let a_en_off_lag = a_en_off - a_ph_off
