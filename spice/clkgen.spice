@@ -94,7 +94,8 @@ Xcb VDD VPMP VSS xb xnb deb hrn B_FLY B_FLYN B_GATE B_GATEN clkgen_cell
 * Clocks of one pump cell, with the flying equaliser
 .subckt clkgen_cell VDD VPMP VSS PH PHN DEB HRN FLY FLYN GATE GATEN
 
-* slices, each final stage stopped by the other edge's arm signal
+* slices, each final pfet held off on the edge it rises on (RUNP) and each
+* final nfet on the edge it falls on (RUNN)
 Xs VDD VPMP VSS PH FLY GATE nu nd nsw relu tn tp sdx f2nx fpx clkgen_slice
 Xsn VDD VPMP VSS PHN FLYN GATEN nd nu nsw reld tn tp sdy f2ny fpy clkgen_slice
 
