@@ -122,7 +122,7 @@ You need the SKY130 PDK under `PDK_ROOT`, ngspice 45 with its Icarus co-simulati
 | `make picture` | redraws `doc/cp_pair.png` from the GDS |
 | `make wake` | the wake-up bench at tt, with the sequencer co-simulated and the extracted pair |
 | `make block BENCH=NAME CORNER=CORNER` | one block testbench of `benches/blocks/` at one corner (`make blocks CORNER=CORNER` runs them all) |
-| `make switches CORNER=CORNER` | forward and reverse charge through the PMOS switches, with the transistor clock generator driving the pump |
+| `make switches CORNER=CORNER` | forward and reverse charge through the PMOS switches, with the transistor clock generator driving the pump, with the flying equaliser off and on |
 | `make crossings` | each block's shortest testbench and the macro's wake bench at the crossings of the ranges; writes `doc/crossings.md` |
 | `make mismatch` | 30 mismatch samples of the vout bench at tt and 10 of the wake bench at slow_cold; writes `doc/mismatch.md` |
 | `make model CORNER=CORNER` | the model bench at one corner: block runs for the model's parameters, the transistor wake-up and the model in Icarus |
