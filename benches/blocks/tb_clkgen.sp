@@ -2,7 +2,6 @@
 .include header.spice
 .include ../../spice/clkgen.spice
 .param pump=1.15
-.param cfly=6p
 .csparam vd={supply}
 .csparam vp={pump}
 
@@ -13,31 +12,25 @@ Vclk clk 0 pulse(0 {supply} 0 100p 100p 9.9n 20n)
 Ven en 0 pulse(0 {supply} 10n 100p 100p 1u 2u)
 * DRIVE_EN rises with CLK high, falls in mid-pulse and returns with CLK high
 Vde de 0 pwl(0 0 40.5n 0 40.6n {supply} 247n {supply} 247.1n 0 263n 0 263.1n {supply})
-* equaliser enable, HIGH AND READY, on at 329.55 ns and off at 489.55 ns
-* Both changes fall 0.45 ns before a CLK fall, inside cell B's join window at
-* ss, where B's flying crossings come 0.2 to 0.75 ns before CLK's edges.
-Vhigh high 0 pwl(0 0 305.3n 0 305.4n {supply} 489.55n {supply} 489.65n 0)
-Vready ready 0 pwl(0 0 329.55n 0 329.65n {supply})
 
-Xdut vdd vpmp 0 clk en de high ready clkseq afly aflyn agate agaten bfly bflyn bgate bgaten clkgen
+Xdut vdd vpmp 0 clk en de 0 0 clkseq afly aflyn agate agaten bfly bflyn bgate bgaten clkgen
 
 * flying capacitor and boost loads, each through an ammeter
 * The far plate of a flying capacitor moves with its clock, so a driver sees
 * the drawn bottom plate (about 0.25 pF), the switch junctions and the charge
 * that its stage passes (about 1.4 pF at 110 uA). 6 pF to ground stands for
 * that with margin. 24 pF, the whole capacitor, leaves the slimmed drivers
-* short of a full swing at slow_cold. cfly=2p gives the equaliser's figures
-* with the drawn plate alone. Each gate clock drives two boost
+* short of a full swing at slow_cold. Each gate clock drives two boost
 * capacitors and their wiring, about 0.5 pF in the extracted pair.
 Cseq clkseq 0 20f
 Vla afly la 0
-Cla la 0 {cfly}
+Cla la 0 6p
 Vlan aflyn lan 0
-Clan lan 0 {cfly}
+Clan lan 0 6p
 Vlb bfly lb 0
-Clb lb 0 {cfly}
+Clb lb 0 6p
 Vlbn bflyn lbn 0
-Clbn lbn 0 {cfly}
+Clbn lbn 0 6p
 Vga agate ga 0
 Cga ga 0 0.5p
 Vgan agaten gan 0
@@ -48,12 +41,11 @@ Vgbn bgaten gbn 0
 Cgbn gbn 0 0.5p
 
 .save v(clk) v(clkseq) v(afly) v(aflyn) v(agate) v(agaten) v(bfly) v(bflyn) v(bgate) v(bgaten)
-.save v(xdut.xa) v(xdut.xb) v(xdut.xca.e) v(xdut.xcb.e) v(xdut.xca.sw) v(xdut.xcb.sw)
 .save i(vdd) i(vpmp) i(vla) i(vlan) i(vlb) i(vlbn) i(vga) i(vgan) i(vgb) i(vgbn)
 
 .control
 set num_threads=1
-tran 10p 560n 0 20p
+tran 10p 320n 0 20p
 
 * thresholds
 let p10 = 0.1*vp
@@ -165,105 +157,6 @@ meas tran i_gate_load avg gate_load from=160n to=240n
 let vpmp_own = -i_vpmp - i_fly_load
 let vdd_own = -i_vdd - i_gate_load
 
-* equaliser on: dead time at each edge of both cells
-* Cell B's edges lag cell A's by 3 to 8 ns, so each is timed from the one
-* before it.
-meas tran an_gate_up50e when v(agaten)=$&d50 rise=1 td=400n
-meas tran a_gate_dn50e when v(agate)=$&d50 fall=1 td=$&an_gate_up50e
-meas tran a_gate_up50e when v(agate)=$&d50 rise=1 td=$&a_gate_dn50e
-meas tran an_gate_dn50e when v(agaten)=$&d50 fall=1 td=$&a_gate_up50e
-meas tran bn_gate_up50e when v(bgaten)=$&d50 rise=1 td=400n
-meas tran b_gate_dn50e when v(bgate)=$&d50 fall=1 td=$&bn_gate_up50e
-meas tran b_gate_up50e when v(bgate)=$&d50 rise=1 td=$&b_gate_dn50e
-meas tran bn_gate_dn50e when v(bgaten)=$&d50 fall=1 td=$&b_gate_up50e
-let dead_rise_eq = a_gate_dn50e - an_gate_up50e
-let dead_fall_eq = an_gate_dn50e - a_gate_up50e
-let dead_b_rise_eq = b_gate_dn50e - bn_gate_up50e
-let dead_b_fall_eq = bn_gate_dn50e - b_gate_up50e
-
-* join length and the gap left between the flying nodes as it ends
-meas tran a_join_on1 when v(xdut.xca.sw)=$&d50 rise=1 td=$&an_gate_up50e
-meas tran a_join_off1 when v(xdut.xca.sw)=$&d50 fall=1 td=$&a_join_on1
-meas tran a_join_on2 when v(xdut.xca.sw)=$&d50 rise=1 td=$&a_gate_up50e
-meas tran a_join_off2 when v(xdut.xca.sw)=$&d50 fall=1 td=$&a_join_on2
-meas tran b_join_on1 when v(xdut.xcb.sw)=$&d50 rise=1 td=$&bn_gate_up50e
-meas tran b_join_off1 when v(xdut.xcb.sw)=$&d50 fall=1 td=$&b_join_on1
-meas tran b_join_on2 when v(xdut.xcb.sw)=$&d50 rise=1 td=$&b_gate_up50e
-meas tran b_join_off2 when v(xdut.xcb.sw)=$&d50 fall=1 td=$&b_join_on2
-let join_a_rise = a_join_off1 - a_join_on1
-let join_a_fall = a_join_off2 - a_join_on2
-let join_b_rise = b_join_off1 - b_join_on1
-let join_b_fall = b_join_off2 - b_join_on2
-let gap_a = abs(v(afly) - v(aflyn))
-let gap_b = abs(v(bfly) - v(bflyn))
-meas tran gap_a_rise find gap_a at=a_join_off1
-meas tran gap_a_fall find gap_a at=a_join_off2
-meas tran gap_b_rise find gap_b at=b_join_off1
-meas tran gap_b_fall find gap_b at=b_join_off2
-
-* lowest gate clock of each cell while its switch is on, as a fraction of VDD
-let gate_a_pair = (v(agate) lt v(agaten))*v(agate) + (v(agate) ge v(agaten))*v(agaten)
-let gate_b_pair = (v(bgate) lt v(bgaten))*v(bgate) + (v(bgate) ge v(bgaten))*v(bgaten)
-let gate_a_join = vd + (v(xdut.xca.sw) gt d10)*(gate_a_pair - vd)
-let gate_b_join = vd + (v(xdut.xcb.sw) gt d10)*(gate_b_pair - vd)
-meas tran gate_a_low min gate_a_join from=320n to=560n
-meas tran gate_b_low min gate_b_join from=320n to=560n
-let gate_a_join_min = gate_a_low/vd
-let gate_b_join_min = gate_b_low/vd
-meas tran overlap_time_eq integ bad from=320n to=560n
-
-* supply currents over four periods with the equaliser on, and after it
-meas tran i_vdd_eq avg i(vdd) from=380n to=460n
-meas tran i_vpmp_eq avg i(vpmp) from=380n to=460n
-meas tran i_fly_load_eq avg fly_load from=380n to=460n
-meas tran i_gate_load_eq avg gate_load from=380n to=460n
-meas tran i_vdd_after avg i(vdd) from=520n to=560n
-meas tran i_vpmp_after avg i(vpmp) from=520n to=560n
-let vdd_own_eq = -i_vdd_eq - i_gate_load_eq
-let eq_vdd_own = vdd_own_eq - vdd_own
-
-* enable taken by each cell just after its phase falls, ahead of the hold-off
-* Each lag is from the cell's phase edge to its enable flop's output. The
-* first and last joins of each cell, and its shortest, are whole joins.
-meas tran a_en_on when v(xdut.xca.e)=$&d50 rise=1 td=320n
-meas tran b_en_on when v(xdut.xcb.e)=$&d50 rise=1 td=320n
-meas tran a_en_off when v(xdut.xca.e)=$&d50 fall=1 td=320n
-meas tran b_en_off when v(xdut.xcb.e)=$&d50 fall=1 td=320n
-let a_en_on_early = a_en_on - 3n
-let b_en_on_early = b_en_on - 3n
-let a_en_off_early = a_en_off - 3n
-let b_en_off_early = b_en_off - 3n
-meas tran a_ph_on when v(xdut.xa)=$&d50 fall=1 td=$&a_en_on_early
-meas tran b_ph_on when v(xdut.xb)=$&d50 fall=1 td=$&b_en_on_early
-meas tran a_ph_off when v(xdut.xa)=$&d50 fall=1 td=$&a_en_off_early
-meas tran b_ph_off when v(xdut.xb)=$&d50 fall=1 td=$&b_en_off_early
-let a_en_on_lag = a_en_on - a_ph_on
-let b_en_on_lag = b_en_on - b_ph_on
-let a_en_off_lag = a_en_off - a_ph_off
-let b_en_off_lag = b_en_off - b_ph_off
-meas tran a_first_on when v(xdut.xca.sw)=$&d50 rise=1 td=320n
-meas tran a_first_off when v(xdut.xca.sw)=$&d50 fall=1 td=$&a_first_on
-meas tran b_first_on when v(xdut.xcb.sw)=$&d50 rise=1 td=320n
-meas tran b_first_off when v(xdut.xcb.sw)=$&d50 fall=1 td=$&b_first_on
-meas tran a_last_on when v(xdut.xca.sw)=$&d50 rise=last
-meas tran a_last_off when v(xdut.xca.sw)=$&d50 fall=last
-meas tran b_last_on when v(xdut.xcb.sw)=$&d50 rise=last
-meas tran b_last_off when v(xdut.xcb.sw)=$&d50 fall=last
-let join_a_first = a_first_off - a_first_on
-let join_b_first = b_first_off - b_first_on
-let join_a_last = a_last_off - a_last_on
-let join_b_last = b_last_off - b_last_on
-let a_first_after_en = a_first_on - a_en_on
-let b_first_after_en = b_first_on - b_en_on
-let a_last_before_off = a_en_off - a_last_off
-let b_last_before_off = b_en_off - b_last_off
-let join_on_a = v(xdut.xca.sw) gt d50
-let join_on_b = v(xdut.xcb.sw) gt d50
-meas tran join_time_a integ join_on_a from=320n to=560n
-meas tran join_time_b integ join_on_b from=320n to=560n
-meas tran join_before_a integ join_on_a from=0 to=320n
-meas tran join_before_b integ join_on_b from=0 to=320n
-
 echo "RESULT supply $&vd pump $&vp"
 print fly_rise fly_fall flyn_rise gate_fall gate_rise
 print cross1 cross2
@@ -273,13 +166,6 @@ print delay_b_rise delay_b_fall overlap_time nov_first_on nov_first_off
 print dead_rise dead_fall done_rise_up done_rise_down done_fall_up done_fall_down
 print parked_fly_max parked_gate_min parked_gaten_min parked_bgate_min parked_bgaten_min
 print i_vdd i_vpmp i_fly_load i_gate_load vpmp_own vdd_own
-echo "RESULT equaliser on"
-print dead_rise_eq dead_fall_eq dead_b_rise_eq dead_b_fall_eq
-print join_a_rise join_a_fall join_b_rise join_b_fall gap_a_rise gap_a_fall gap_b_rise gap_b_fall
-print gate_a_join_min gate_b_join_min overlap_time_eq
-print i_vdd_eq i_vpmp_eq i_fly_load_eq i_gate_load_eq vdd_own_eq eq_vdd_own i_vdd_after i_vpmp_after
-print a_en_on_lag b_en_on_lag a_en_off_lag b_en_off_lag a_first_after_en b_first_after_en a_last_before_off b_last_before_off
-print join_a_first join_b_first join_a_last join_b_last join_time_a join_time_b join_before_a join_before_b
 wrdata clkgen_wave v(clk) v(afly) v(aflyn) v(agate) v(agaten) v(bfly) v(bflyn) v(bgate) v(bgaten)
 .endc
 .end

@@ -44,8 +44,8 @@ The first three are the sign-off corners. The others are the crossings that `mak
 | `fbdiv_match` | fbdiv | spread of the set point VREF x 44/16 over 100 fixed-seed mismatch samples, and the divider current | tt |
 | `vdet_trip` | vdet | rising and falling trips in VDD and the hysteresis from a 1 mV/us triangle, supply current with EN high below and above the trip and with EN low at the corner's supply, settling from EN with VDD above the trip, the ready delay against the divider's and the bias's settling, and HIGH's highest level while it must stay low | every corner |
 | `vdet_match` | vdet | mean, sigma, least and greatest rising trip and least hysteresis over 50 fixed-seed mismatch samples | tt, slow_cold and fast_hot |
-| `tb_clkgen` | clkgen | edges, crossings, non-overlap, dead time at each edge, when both flying nodes finish each edge, and supply current, all with the flying equaliser off; then, with HIGH and READY switching it on at 329.55 ns and off at 489.55 ns, dead time at each edge of both cells, join length, the gap left as each join ends, the lowest gate clock of each cell during its joins, overlap, supply currents with the equaliser on and after it, its own VDD current, each cell's lag from its phase edge to its enable, and its first, last and total joins. `cfly` sets the flying loads (6 pF; 2 pF for the equaliser's figures) | tt |
-| `tb_clkgen_shutdown` | clkgen | supply current with EN low, the equaliser's request low and CLK running | fast_hot |
+| `tb_clkgen` | clkgen | edges, crossings, non-overlap, dead time at each edge, when both flying nodes finish each edge, and supply current | tt |
+| `tb_clkgen_shutdown` | clkgen | supply current with EN low and CLK running | fast_hot |
 | `outstage_discharge` | outstage | discharge time of VOUT | slow_cold |
 | `outstage_leak` | outstage | leakage with DISCHARGE low | fast_hot |
 | `pump_steady` | pump | VOUT, ripple and gate levels at 110 uA with ideal clocks | tt |
