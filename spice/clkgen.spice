@@ -108,18 +108,12 @@ Xf1 f1 sd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 Xf2 f1 sd VPMP VPMP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xf3 f2 f1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xf4 f2 f1 VPMP VPMP sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* Break before make: the final pfet's gate rises fast and falls slowly, and
-* the final nfet's gate falls fast and rises slowly, so each final device
-* turns off before the other turns on and no current crosses the stage.
-Xf5 fp f2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=7.98 ps=7.98
-Xf6 fp f2 VPMP VPMP sky130_fd_pr__pfet_01v8 w=22.4 l=0.15 ad=6.048 as=6.048 pd=24.64 ps=24.64
-Xf9 fn f2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xf10 fn f2 VPMP VPMP sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-Xf7 FLY fn VSS VSS sky130_fd_pr__nfet_01v8 w=35 l=0.15 ad=9.45 as=9.45 pd=38.5 ps=38.5
-Xf8 FLY fp VPMP VPMP sky130_fd_pr__pfet_01v8 w=140 l=0.15 ad=37.8 as=37.8 pd=154 ps=154
-* wire load estimates, final stage gates
-Cw_fp fp VSS 16f
-Cw_fn fn VSS 4f
+Xf5 f3 f2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xf6 f3 f2 VPMP VPMP sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=7.56 as=7.56 pd=30.8 ps=30.8
+Xf7 FLY f3 VSS VSS sky130_fd_pr__nfet_01v8 w=35 l=0.15 ad=9.45 as=9.45 pd=38.5 ps=38.5
+Xf8 FLY f3 VPMP VPMP sky130_fd_pr__pfet_01v8 w=140 l=0.15 ad=37.8 as=37.8 pd=154 ps=154
+* wire load estimate, final stage gates
+Cw_f3 f3 VSS 20f
 
 * gate clock falls only once FLY is above the nfet threshold
 * The pull-up follows S alone, so the gate clock rises as soon as S falls
