@@ -13,6 +13,7 @@ The datasheet (Datasheet, in `doc/`) is the user guide: ports, operating conditi
            fbdiv (44 x res_high_po, feed-forward MIM) <------------------------------------------------- VOUT --> outstage
               | PGT                                                                                           (40 pF, discharge)
            pgcomp --> PGOOD --> hemp_seq (SystemVerilog) --> DISCHARGE, DRIVE_EN, READY
+ VDD --> vdet (trip 1.864 V) --> HIGH (unused today)
  CLK --> clkgen: EN and DRIVE_EN gates, phase generation, 5 ns delay for cell B
 ```
 
@@ -34,7 +35,8 @@ The datasheet (Datasheet, in `doc/`) is the user guide: ports, operating conditi
 | regulator | `spice/ldo.spice` | bias; five-transistor OTA with a low-threshold PMOS mirror and 8 pF on its output; level shift with its body on its source; inner loop (folded flipped voltage follower whose pass device, a 350 um pfet_01v8, mirrors the fold current 80 times); start-up amplifier on the OTA's output while PGOOD is low; slew boost driven by a replica of the follower; about 440 pF on VPMP. Its design is in the document Pump supply regulator |
 | feedback divider | `spice/fbdiv.spice` | 44 res_high_po units of 22.7 kOhm (1 MOhm, 3.3 uA), FBD at 16/44 and PGT at 17/44, 0.70 pF feed-forward MIM across the upper string |
 | power-good comparator | `spice/pgcomp.spice` | continuous-time comparator, a mirror-loaded pair whose PGT side gains two input units while PGOOD is high, for about 130 mV of hysteresis at VOUT under a rising trip of 3.10 V; behind a 500 ns filter on PGT that holds PGOOD, and so the regulator's hand-over, until VOUT has nearly stopped ramping |
-| clock generator | `spice/clkgen.spice` | EN and DRIVE_EN gates, flying clocks from VPMP, boosted gate clocks from VDD, 5 ns delay for cell B |
+| clock generator | `spice/clkgen.spice` | EN and DRIVE_EN gates, flying clocks from VPMP, boosted gate clocks from VDD, 5 ns delay for cell B; its HIGH and READY inputs are kept for a flying equaliser and unused today |
+| supply detector | `spice/vdet.spice` | res_high_po divider of VDD against VREF with a switched tap for 32 mV of hysteresis, rising trip 1.864 V, about 1 uA while EN is high and none while it is low, HIGH held low after EN until the detector has settled; placed for the flying equaliser and a later gain-hopping mode, and unused today |
 | pump cell | `spice/cp_cell.spice`, `spice/cp_pair.spice` | two cross-coupled stages with thick-oxide NMOS switches in isolated p-wells and PMOS switches with boosted gates and gate clamps; the pair holds cells A and B |
 | well parasitics | `spice/pump.spice` | vertical PNPs, well resistance and junction capacitance of every PMOS n-well and NMOS deep n-well, with the drawn areas |
 | output stage | `spice/outstage.spice` | 40 pF reservoir and the discharge switch |

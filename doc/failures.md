@@ -70,7 +70,7 @@ Each note gives what failed, its cause and the fix. Figures are from simulations
 
 **Comparator filter loading the divider.** With the 1 MOhm divider, the source impedance at PGT rose from 78 to 237 kOhm. Holding the filter's time constant with a 340 kOhm resistor let the filter load the tap above a few hundred kHz, which pulled FBD down with it, so the outer crossover at 100 uA fell from 767 to 583 kHz at tt (ldo_stab, schematic). The filter is now 1.5 MOhm into about 0.3 pF, which loads the tap as little as the old filter did.
 
-**Divider ratio over mismatch.** The 7.5 kOhm units of the 330 kOhm divider, 0.35 um wide, spread the set point by 10.0 mV at one sigma, so 30 mV at 3 sigma against the 10 mV budget (fbdiv_match at tt, 100 samples, schematic). The body mismatch of res_high_po falls with the square root of its area and its head mismatch with that of its width. The 22.7 kOhm units of the 1 MOhm divider are 0.69 um wide and 47.15 um long and spread the set point by 2.6 mV, 7.8 mV at 3 sigma (same testbench).
+**Divider ratio over mismatch.** The 7.5 kOhm units of the 330 kOhm divider, 0.35 um wide, spread the set point by 10.0 mV at one sigma, so 30 mV at 3 sigma against the 10 mV budget (fbdiv_match at tt, 100 samples, schematic). The body mismatch of res_high_po falls with the square root of its area and its head mismatch with that of its width. The 22.7 kOhm units of the 1 MOhm divider are 0.69 um wide and 47.15 um long and spread the set point by 2.6 mV, 7.8 mV at 3 sigma (same testbench). Those figures came from samples seeded by setting `rndseed` before `reset`, which ngspice does not repeat from one run to the next. The testbench now seeds each sample with `setseed`, from 1 because `setseed 0` does not repeat either, and two runs give the same 2.56 mV at one sigma and 7.68 mV at 3 sigma.
 
 ## Layout of the cell pair
 
