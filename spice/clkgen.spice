@@ -104,14 +104,14 @@ Xp8 sd se VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4
 * a quarter of what 1.5 ns edges into 24 pF would need (VPMP table, 1.15 V,
 * tt, fanout 16), because its own gate charge is drawn from VPMP every cycle.
 * Wp/Wn of 4 roughly matches rise to fall, so the pair crosses near mid-swing.
-* The two middle stages are three quarters of that taper, whose gate charge
+* The two middle stages are half of that taper, whose gate charge
 * cost more than the slower final edges.
 Xf1 f1 sd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xf2 f1 sd VPMP VPMP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xf3 f2 f1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xf4 f2 f1 VPMP VPMP sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-Xf5 f3 f2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xf6 f3 f2 VPMP VPMP sky130_fd_pr__pfet_01v8 w=21 l=0.15 ad=5.67 as=5.67 pd=23.1 ps=23.1
+Xf3 f2 f1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xf4 f2 f1 VPMP VPMP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xf5 f3 f2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xf6 f3 f2 VPMP VPMP sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=3.78 as=3.78 pd=15.4 ps=15.4
 Xf7 FLY f3 VSS VSS sky130_fd_pr__nfet_01v8 w=35 l=0.15 ad=9.45 as=9.45 pd=38.5 ps=38.5
 Xf8 FLY f3 VPMP VPMP sky130_fd_pr__pfet_01v8 w=140 l=0.15 ad=37.8 as=37.8 pd=154 ps=154
 * wire load estimate, final stage gates
