@@ -119,6 +119,23 @@ It was not adopted, for four reasons:
 
 The equaliser also about doubled the CPU time of the macro benches: 400 s against 213 s for steady at fast_hot, 1078 s against 621 s for loadstep at slow_cold and 503 s against 250 s for wake at slow_cold. Most of the remaining dead time at slow_cold is the comparator and its latch (about 0.3 ns from a 0.1 V gap to the latch clearing) and the final PMOS's rise from mid-swing, and most of the logic current is gate charge on VDD. A next attempt needs a detector that ends the join earlier at slow_cold without a faster comparator, or a resume path that draws its drive from somewhere other than VDD.
 
+**Supply-enabled flying equaliser (seventh attempt with the drawn pair).** The sixth attempt's equaliser was built again into the clock generator, this time enabled by HIGH and READY from the new supply detector, so that it runs only above a VDD of about 1.86 V and never during a wake-up. Each cell took the enable through two flip-flops clocked on the falling edge of its own phase, ahead of its hold-off chains, so a join could start or stop only between that cell's edges. Each slice's final stage was split into a pfet and an nfet with their own chains, tied together by transmission gates while the request was off. The join switch was a 16 um low-threshold nfet, ended by a 6:1 low-threshold pfet comparator on FLY and FLYN with a full-swing trip flag, and a 0.42 um pfet held each gate clock off while its cell's pair was joined. It was merged as 5e43111 (its own history runs from 0a8a2c6 to 1adb324) and taken out again in 12c5667.
+
+In `tb_clkgen` at fast_hot with 2 pF flying loads it cut the VPMP current from 567 to 327 uA, and its own logic drew 42.6 uA from VDD with 0.43 ns more dead time at each edge. Both gate clocks stayed above 0.998 of VDD across every join, no cell joined before its enable rose, and the first and last joins of each cell were whole at all eight corners of the block testbenches, with the enable switched inside cell B's join window at ss. With the enable off the clock generator drew 1.6 to 2.1 uA more from VDD and 4 to 6 uA more from VPMP than before, its dead time was 15 to 40 ps longer (100 ps at slow_cold), and its shutdown current at fast_hot was 13.8 nA against 8.8 nA. In the macro (steady bench, fast_hot, extracted pair) the efficiency was 21.38%, and 21.77% with the gate-clock drivers at half width. With the enable held off it was 19.13% against 19.41%. The charge that flows back through the PMOS switches at fast_hot was 0.0071 pC a period with the equaliser on, 0.16% of the 4.41 pC that they pass forward (`make switches`, schematic pump). At ss and -40 C with VDD brought down to 1.841 V the load step dipped 93.7 mV with the equaliser on, against 89.9 mV without it (loadstep_high bench, extracted pair).
+
+It was not adopted, for two reasons:
+
+- VOUT jumped 14 to 24 mV each time the equaliser switched on or off, against the 10 mV allowed. With VDD ramped through the detector's trips at 0.05 V/us and 100 uA (eqswitch bench, extracted pair), the step was 14.1 and 15.4 mV at fast_hot, 18.2 and 18.7 mV at tt and 23.4 and 24.4 mV at slow_cold (on and off). The ramp alone moves VOUT by 1.9 mV in the same window. The VPMP current falls by about 240 uA at once, so VPMP and VOUT overshoot and the loop takes about 0.6 us to pull them back, and the reverse happens at turn-off. A next attempt needs a gradual hand-over, for example each cell and each edge direction enabled in turn, about a microsecond apart.
+- The clock generator grew from 143 to 459 transistors and the macro from 317 to 665, and ngspice evaluates every device at every time point whether the equaliser is enabled or not. For 0.4 us of the steady deck at fast_hot both versions took the same 8300 time points and 32,000 iterations, but the matrix load took 72.7 s against 21.8 s (both runs side by side on the same machine). The steady bench took 573 s of CPU time against 176 s, the wake bench at fast_hot 726 s against 252 to 273 s, and the eqswitch bench 824 to 888 s at each corner. Every macro bench at every corner would pay about three times its CPU time, which puts `.ci/run` far beyond the 45 minutes held, and near the 120-minute limit.
+
+**Gate-clock drivers at half width (eighth attempt with the drawn pair).** The fourth attempt's half-width gate-clock drivers (final stage 4 and 12 um) were tried again, now judged by the charge that flows back through the PMOS switches against the charge that they pass forward, instead of against its old value. Committed as b742e02, they raised the efficiency at fast_hot from 19.41% to 19.71% (steady bench, extracted pair). The reverse charge stayed under 0.2% of the 4.40 to 4.41 pC a period that the switches pass forward at all eight corners of the block testbenches: 0.0067 pC at fast_hot, 0.0088 pC at ff and -40 C, and at most 0.0063 pC elsewhere (`make switches`, schematic pump).
+
+**Break-before-make final stage again (ninth attempt with the drawn pair).** With the half-width gate drivers, each flying driver's final pfet and nfet were driven from their own pre-drivers, the pfet's gate rising fast and falling slowly and the nfet's the other way round (707a46e). The flying clocks crossed nearer mid-swing at slow_cold (0.48 of VPMP against 0.37, `tb_clkgen`), but the efficiency at fast_hot fell from 19.71% to 19.62% (steady bench, extracted pair). Reverted in 123cea1.
+
+**Gate-clock drivers at a quarter and an eighth of their width (tenth and eleventh attempts with the drawn pair).** A quarter of the first width (final stage 2 and 6 um, pre-driver 1 and 2 um, 5a711ce) gave 19.93% at fast_hot, with 0.0108 pC of reverse switch charge there (0.24% of the forward charge). At slow_cold the undershoot was 115.3 mV, the wake-up 1.495 us and READY 1.941 us after EN (loadstep and wake benches, extracted pair). An eighth (final stage 1 and 3 um, 88a5252) gave 19.88% and 0.30% of reverse charge, because the gate clocks then rose in 4.1 ns at slow_cold and the PMOS switches turned off late. The eighth was reverted in 541407a and the quarter kept.
+
+**Narrower middle stages in the flying drivers (twelfth and thirteenth attempts with the drawn pair, adopted).** The two middle stages of each flying chain (2 and 6 um, then 8 and 28 um) draw their gate charge from VPMP every cycle. At three quarters of their width (5fcfc7c) the efficiency at fast_hot rose from 19.93% to 20.12%, and at half (72ed122) to 20.25%, which meets the specification's row (steady bench, extracted pair). With half-width middle stages and quarter-width gate drivers the undershoot at slow_cold is 115.7 mV, the wake-up there 1.556 us and READY 1.962 us after EN (loadstep and wake benches, extracted pair), the flying clocks still cross at 0.41 of VPMP at slow_cold and no gate clock overlaps its flying clock (`tb_clkgen`). The 20.5% held in the sign-off is still missed.
+
 ## Real-number model
 
 **Regulator time constant read off the VPMP step.** The first model bench took the regulator's slew as the 10 to 90% slope of VPMP in the regulator's step on its pump load, and its time constant from the 90 to 98% approach. That step is not first-order. VPMP sags near 0.8 V while the pump starts, then climbs in bursts and overshoots once, so the time constant came out at 300 ns and the model woke in 1.41 us against 0.91 us for the transistors at tt, a 55.6% error (model bench at tt). The delay, slew and time constant are now fitted so that the model's pump, fed by the model's regulator, follows VOUT of the same step. The error is then 0.1% at tt.
