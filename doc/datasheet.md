@@ -102,16 +102,16 @@ The rising trip of power-good sits at 3.10 V, and the falling trip 121 to 157 mV
 
 ## Clock generator
 
-The clock generator takes CLK, gated by EN and by the sequencer's DRIVE_EN, and makes two phases for each pump cell, cell B 5 ns after cell A. Each phase has a flying clock (FLY, FLYN) that swings from ground to VPMP and drives the bottom plates of the flying capacitors, and a boosted gate clock (GATE, GATEN) that swings from ground to VDD and drives the boost capacitors of the PMOS switches. The flying drivers run from VPMP, with a final stage of 140 and 35 um, and the gate-clock drivers from VDD, with a final stage of 24 and 8 um. The gate clock of a phase rises, and turns its PMOS switches off, before its flying clock moves, and it falls only once the other flying clock has passed the NMOS threshold, so both PMOS switches of a stage are off across every flying edge. CLKSEQ, the sequencer's clock, follows CLK by about 0.2 ns.
+The clock generator takes CLK, gated by EN and by the sequencer's DRIVE_EN, and makes two phases for each pump cell, cell B 5 ns after cell A. Each phase has a flying clock (FLY, FLYN) that swings from ground to VPMP and drives the bottom plates of the flying capacitors, and a boosted gate clock (GATE, GATEN) that swings from ground to VDD and drives the boost capacitors of the PMOS switches. The flying drivers run from VPMP, with a final stage of 140 and 35 um behind two middle stages at half the usual taper, and the gate-clock drivers from VDD, with a final stage of 6 and 2 um sized for the 0.5 pF of their gate nets. Both were cut down for the efficiency at fast_hot, because their gate charge is drawn every cycle. The gate clock of a phase rises, and turns its PMOS switches off, before its flying clock moves, and it falls only once the other flying clock has passed the NMOS threshold, so both PMOS switches of a stage are off across every flying edge. CLKSEQ, the sequencer's clock, follows CLK by about 0.2 ns.
 
 | Figure | tt | slow_cold | fast_hot | ff, 1.62 V, 85 C | ss, 1.62 V, 85 C |
 |---|---|---|---|---|---|
-| dead time at each edge, both gate clocks above VDD/2 | 2.25 and 2.20 ns | 4.88 and 4.82 ns | 1.55 and 1.50 ns | 1.72 and 1.66 ns | 2.55 and 2.48 ns |
-| flying clock rise and fall, 10 to 90% | 1.53 and 1.25 ns | 4.05 and 1.44 ns | 0.97 and 1.18 ns | 0.97 and 1.18 ns | 1.45 and 1.48 ns |
-| crossing of FLY and FLYN, share of VPMP | 0.50 and 0.52 | 0.37 and 0.38 | 0.58 and 0.59 | 0.56 and 0.58 | 0.52 and 0.54 |
+| dead time at each edge, both gate clocks above VDD/2 | 2.31 and 2.26 ns | 4.66 and 4.60 ns | 1.66 and 1.62 ns | 1.77 and 1.71 ns | 2.66 and 2.59 ns |
+| flying clock rise and fall, 10 to 90% | 1.55 and 1.29 ns | 4.07 and 1.53 ns | 1.00 and 1.20 ns | 1.00 and 1.20 ns | 1.48 and 1.51 ns |
+| crossing of FLY and FLYN, share of VPMP | 0.51 and 0.52 | 0.41 and 0.42 | 0.56 and 0.58 | 0.55 and 0.57 | 0.52 and 0.54 |
 | time with a gate clock low while its flying clock is low | 0 | 0 | 0 | 0 | 0 |
 
-These come from `make block BENCH=tb_clkgen` at each corner (schematic clock generator at a held VPMP of 1.15 V, 6 pF on each flying clock and 0.5 pF on each gate clock). Every one of the eight corners of the block testbenches gives no overlap.
+These come from `make block BENCH=tb_clkgen` at each corner (schematic clock generator at a held VPMP of 1.15 V, 6 pF on each flying clock and 0.5 pF on each gate clock), run on revision 72ed122. Every one of the eight corners of the block testbenches gives no overlap.
 
 The flying clocks have no charge-recycling equaliser in this revision, and the gate clocks have none by design, because joining GATE and GATEN would turn the boosted switches on. Two flying-clock equalisers were built and measured, each joining FLY and FLYN inside the gate non-overlap and ending the join on a level. The second met the efficiency row in the macro (20.57% at fast_hot) but its own logic drew 27.7 uA from VDD, it raised the pump's output resistance at slow_cold by 5.0% and READY rose 2.001 us after EN at slow_cold, so it was not adopted (Design failures, Layout of the cell pair).
 
