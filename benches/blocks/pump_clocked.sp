@@ -15,7 +15,8 @@ Ven en 0 {supply}
 Vdrive drive 0 {supply}
 .csparam vd={supply}
 
-* equaliser enable (HIGH and READY), low for the first run and high for the second
+* HIGH and READY, low for the first run and high for the second, which
+* enable a flying equaliser where the clock generator has one
 Veq equalise 0 0
 
 Xclocks vdd vpmp 0 clk en drive equalise equalise clkseq afly aflyn agate agaten bfly bflyn bgate bgaten clkgen
@@ -44,7 +45,7 @@ save v(vout)
 + @m.xpump.xpair.xb.xp2a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xpump.xpair.xb.xp2a.msky130_fd_pr__pfet_g5v0d10v5[vds]
 + @m.xpump.xpair.xb.xp2b.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xpump.xpair.xb.xp2b.msky130_fd_pr__pfet_g5v0d10v5[vds]
 
-* run once with the equaliser off and once with it on
+* run once with HIGH and READY low and once with them high
 let runs = 2
 let run = 0
 dowhile run < runs

@@ -99,7 +99,7 @@ The following figures come from other runs, each named. The mismatch runs, the i
 |---|---|---|---|---|
 | Z_VPMP peak up to 1 MHz at 10 and 100 uA | 54 and 58 Ohm | 66 and 80 Ohm | 44 and 44 Ohm | `make block BENCH=ldo_stab`, schematic |
 | inner loop margin, clocks held, 210 and 520 uA drawn | 56, 57, 69 deg | 61, 63, 75 deg | 53, 53, 64 deg | `make block BENCH=ldo_inner`, schematic |
-| charge through the PMOS switches per period, forward and reverse | 4.40 and 0.0006 pC | 4.40 and 0.0000 pC | 4.40 and 0.0046 pC | `make switches`, schematic pump and clock generator at a fixed VPMP |
+| charge through the PMOS switches per period, forward and reverse | 4.40 and 0.0016 pC | 4.39 and 0.0000 pC | 4.41 and 0.0106 pC | `make switches` on revision 72ed122, schematic pump and clock generator at a fixed VPMP; the reverse charge is at most 0.24% of the forward charge at all eight corners of the block testbenches |
 | wake-up at slow_cold, 10 mismatch samples | | 1.49 us mean, 0.086 us sigma, 1.59 us worst | | `make mismatch`, extracted pair |
 | VOUT at tt, 30 mismatch samples, no load and 100 uA | 3.311 and 3.299 V mean, 12 and 13 mV sigma | | | `make mismatch`, extracted pair |
 
@@ -124,7 +124,8 @@ You need the SKY130 PDK under `PDK_ROOT`, ngspice 45 with its Icarus co-simulati
 | `make picture` | redraws `doc/cp_pair.png` from the GDS |
 | `make wake` | the wake-up bench at tt, with the sequencer co-simulated and the extracted pair |
 | `make block BENCH=NAME CORNER=CORNER` | one block testbench of `benches/blocks/` at one corner (`make blocks CORNER=CORNER` runs them all) |
-| `make switches CORNER=CORNER` | forward and reverse charge through the PMOS switches, with the transistor clock generator driving the pump, with the flying equaliser off and on |
+| `make switches CORNER=CORNER` | forward and reverse charge through the PMOS switches, with the transistor clock generator driving the pump, once with HIGH and READY low and once with them high (the two agree until the clock generator has a flying equaliser) |
+| `signoff sim benches/equaliser.toml BENCH --corner CORNER` | the benches for a flying equaliser, kept outside the sign-off until one is built: `eqswitch` ramps VDD through the supply detector's trips at 100 uA and prints VOUT's step as HIGH switches, and `loadstep_high` steps the load at VDD just above the falling trip |
 | `make crossings` | each block's shortest testbench and the macro's wake bench at the crossings of the ranges; writes `doc/crossings.md` |
 | `make mismatch` | 30 mismatch samples of the vout bench at tt and 10 of the wake bench at slow_cold; writes `doc/mismatch.md` |
 | `make model CORNER=CORNER` | the model bench at one corner: block runs for the model's parameters, the transistor wake-up and the model in Icarus |

@@ -49,6 +49,6 @@ The first three are the sign-off corners. The others are the crossings that `mak
 | `outstage_discharge` | outstage | discharge time of VOUT | slow_cold |
 | `outstage_leak` | outstage | leakage with DISCHARGE low | fast_hot |
 | `pump_steady` | pump | VOUT, ripple and gate levels at 110 uA with ideal clocks | tt |
-| `pump_clocked` | pump and clkgen | switch currents at 110 uA, once with the flying equaliser off and once with it on, for `make switches` (forward and reverse charge through the PMOS switches per period, and the reverse share) | every corner |
+| `pump_clocked` | pump and clkgen | switch currents at 110 uA, once with HIGH and READY low and once with them high, for `make switches` (forward and reverse charge through the PMOS switches per period, and the reverse share) | every corner |
 
 The shutdown and leakage decks mean most at fast_hot, and the discharge deck at slow_cold, so run those at that corner when you need their figures (`make block BENCH=ldo_shutdown CORNER=fast_hot`).
