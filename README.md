@@ -45,40 +45,42 @@ The datasheet (Datasheet, in `doc/`) is the user guide: ports, operating conditi
 
 ## Results
 
-Every figure in the first table comes from one `signoff run signoff/hemp.toml`, run by `.ci/run` on a clean clone of revision 03ed97e. The two pump cells are simulated as extracted from the drawn pair (`cp_pair`, Magic extraction with wiring capacitance), and the other blocks as their schematics with estimated wire loads. The whole macro runs at transistor level with the well parasitics in place. The wake, clock-stop and model benches co-simulate the sequencer, and the benches that start at their operating point hold its outputs at their pump-state levels (Simulation time, below). The last column names the bench of `signoff/hemp.toml` that made each figure, and `signoff/pending` lists every open item.
+Every figure in the first table comes from one `signoff run signoff/hemp.toml`, run by `.ci/run` on a clean clone of revision d5d9343. The two pump cells are simulated as extracted from the drawn pair (`cp_pair`, Magic extraction with wiring capacitance), and the other blocks as their schematics with estimated wire loads. The whole macro runs at transistor level with the well parasitics in place. The wake, clock-stop and model benches co-simulate the sequencer, and the benches that start at their operating point hold its outputs at their pump-state levels (Simulation time, below). The last column names the bench of `signoff/hemp.toml` that made each figure, and `signoff/pending` lists every open item.
 
 Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low).
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | whole sequence (enable, regulation, READY, disable, discharge) | works | yes | yes | yes | wake |
-| wake-up, EN to VOUT within 2%, 100 uA | at most 2 us | 0.89 us | 1.47 us | 0.74 us | wake |
-| EN to READY, 100 uA | at most 2 us (own row) | 1.56 us | 1.92 us | 1.46 us | wake |
-| PGOOD falling to READY falling, CLK stopped during regulation | at most 100 ns (own row) | 0.31 ns | 0.36 ns | 0.45 ns | clockstop |
-| VOUT at no load, 10 mismatch samples | 3.201 to 3.399 V | 3.291 to 3.305 V | 3.286 to 3.300 V | 3.298 to 3.311 V | vout |
-| VOUT at 100 uA, 10 mismatch samples | 3.201 to 3.399 V | 3.289 to 3.303 V | 3.281 to 3.295 V | 3.296 to 3.310 V | vout |
+| wake-up, EN to VOUT within 2%, 100 uA | at most 2 us | 0.90 us | 1.56 us | 0.74 us | wake |
+| EN to READY, 100 uA | at most 2 us (own row) | 1.56 us | 1.96 us | 1.46 us | wake |
+| VOUT's error from its final value as READY rises | (printed, goal within 1%) | -0.44% | -1.42% | +0.31% | wake |
+| PGOOD falling to READY falling, CLK stopped during regulation | at most 100 ns (own row) | 0.38 ns | 0.68 ns | 0.26 ns | clockstop |
+| VOUT at no load, 10 mismatch samples | 3.201 to 3.399 V | 3.291 to 3.305 V | 3.285 to 3.299 V | 3.298 to 3.311 V | vout |
+| VOUT at 100 uA, 10 mismatch samples | 3.201 to 3.399 V | 3.289 to 3.303 V | 3.281 to 3.294 V | 3.296 to 3.310 V | vout |
 | VOUT at 100 uA at ff, 1.62 V, 85 C (a crossing) | 3.201 to 3.399 V | | | 3.294 V | vout |
-| ripple at 100 uA | at most 50 mV (stretch 20 mV) | 2.6 mV | 4.0 mV | 2.9 mV | steady |
-| efficiency at 100 uA | at least 20% (stretch 30%) | 22.6% | 26.0% | **19.4%, missed** | steady |
-| supply power at 100 uA | at most 1.8 mW at tt | 1.46 mW | | | steady |
-| undershoot, 10 to 100 uA step, clock-period average | at most 120 mV | 85 mV | 114 mV | 77 mV | loadstep |
-| raw dip of VOUT on the same step | (printed) | 86 mV | 116 mV | 79 mV | loadstep |
-| settling to 1% after the step | at most 2 us | 0.50 us | 0.76 us | 0.40 us | loadstep |
-| ringing, last 1 us of 5 us after the step | at most 10 mV | 0.03 mV | 0.06 mV | 0.01 mV | loadstep |
-| phase margin, worst of 0 and 100 uA | at least 45 deg | 71.2 deg | 63.6 deg | 72.5 deg | stab |
-| crossover at 100 uA | (printed) | 718 kHz | 590 kHz | 866 kHz | stab |
+| ripple at 100 uA | at most 50 mV (stretch 20 mV) | 2.3 mV | 3.9 mV | 2.7 mV | steady |
+| efficiency at 100 uA | at least 20% (stretch 30%) | 23.5% | 26.5% | 20.25% | steady |
+| efficiency at 100 uA at fast_hot, with margin | at least 20.5% (own row) | | | **20.25%, missed** | steady |
+| supply power at 100 uA | at most 1.8 mW at tt | 1.41 mW | | | steady |
+| undershoot, 10 to 100 uA step, clock-period average | at most 120 mV | 86 mV | 116 mV | 77 mV | loadstep |
+| raw dip of VOUT on the same step | (printed) | 87 mV | 118 mV | 79 mV | loadstep |
+| settling to 1% after the step | at most 2 us | 0.52 us | 0.76 us | 0.40 us | loadstep |
+| ringing, last 1 us of 5 us after the step | at most 10 mV | 0.03 mV | 0.05 mV | 0.01 mV | loadstep |
+| phase margin, worst of 0 and 100 uA | at least 45 deg | 70.9 deg | 61.2 deg | 72.8 deg | stab |
+| crossover at 100 uA | (printed) | 727 kHz | 606 kHz | 860 kHz | stab |
 | shutdown current at 85 C, with the sequencer's gates from the flow's netlist | at most 1 uA | 0.021 uA | 0.009 uA | 0.049 uA | shutdown |
-| power-good hysteresis at VOUT (trips) | at least 50 mV (own row) | 132.9 mV (3.100, 2.967 V) | 112.7 mV (3.101, 2.988 V) | 152.0 mV (3.098, 2.946 V) | model |
-| model wake-up against the transistors | at most 15% | 1.8% | 7.3% | 5.3% | model |
+| power-good hysteresis at VOUT | at least 50 mV (own row) | 132.9 mV | 112.7 mV | 152.0 mV | model |
+| model wake-up against the transistors | at most 15% | 0.3% | 10.4% | 5.0% | model |
 | sequencer testbench around the model, failures of checks | 0 | 0 of 345 (no corner) | | | seq |
 | unknown outputs after power-up with EN low | 0 | 0 (no corner) | | | seqreset |
 | routing violations, and worst slack at the slow and fast Liberty corners with a 5% derate | 0, at least 0 ns | 0, 0.69 and 0.204 ns (no corner) | | | flow |
-| VOUT shift from the well parasitics at 85 C, local and output ties | (printed) | 0.033 and 0.000 mV | -0.011 and -0.41 mV | 0.036 and 0.043 mV | parasitic |
-| peak PNP collector current during wake-up at 85 C, local and output ties | (printed) | 836 and 417 uA | 577 and 225 uA | 969 and 1106 uA | parasitic |
+| VOUT shift from the well parasitics at 85 C, local and output ties | (printed) | 0.068 and 0.019 mV | 0.039 and -0.36 mV | 0.063 and 0.070 mV | parasitic |
+| peak PNP collector current during wake-up at 85 C, local and output ties | (printed) | 1063 and 438 uA | 748 and 227 uA | 1244 and 1313 uA | parasitic |
 
-The undershoot is read on VOUT averaged over each clock period, as the specification's measurement rule asks, and the loadstep bench prints the raw dip, ripple included, beside it. The parasitic bench runs at 85 C at every corner's process and supply. The well parasitics move the settled output by under 0.5 mV, but the vertical PNPs carry up to 1.1 mA into the substrate during wake-up. The rows marked as own rows are the project's, in `signoff/hemp.toml`, beside the specification's.
+The undershoot is read on VOUT averaged over each clock period, as the specification's measurement rule asks, and the loadstep bench prints the raw dip, ripple included, beside it. The parasitic bench runs at 85 C at every corner's process and supply. The well parasitics move the settled output by under 0.5 mV, but the vertical PNPs carry up to 1.3 mA into the substrate during wake-up. VOUT's error as READY rises is read on VOUT averaged over the clock period before READY, against the final value of the wake-up measurement. The rows marked as own rows are the project's, in `signoff/hemp.toml`, beside the specification's.
 
-Efficiency misses its row at fast_hot, at 19.41%. With the schematic pair it is 22.6% there, and the wiring of the drawn pair, mostly the MIM bottom plates of the flying clocks, costs about 145 uA of supply current. Six attempts with the drawn pair have not closed it (Design failures, Layout of the cell pair). Gate-clock drivers sized for their 0.5 pF load gave 19.26% but let more charge flow back through the PMOS switches. A level-ended equaliser of the flying clocks first cost more VDD current and dead time than it saved. A second one, ended by a comparator on VDD, gave 20.57% in the macro, but its own logic drew 27.7 uA against 25 uA, it raised Rout at slow_cold just past the 5% limit and READY rose 2.001 us after EN there, so it was not adopted either. The row stays on the pending list with its best figure.
+Efficiency meets its row at fast_hot, at 20.25%, a quarter of a point above it. The project holds it at 20.5% there in a row of its own, because the steady deck's step limit alone moves the figure by about 0.16 points, and that row is still missed and on the pending list. With the schematic pair the efficiency at fast_hot was 22.6%, and the wiring of the drawn pair, mostly the MIM bottom plates of the flying clocks, costs about 145 uA of supply current. Cutting the gate-clock drivers to a quarter of their first width (sized for their 0.5 pF load) and the flying drivers' middle stages to half took it from 19.41% to 20.25%. The reverse charge through the PMOS switches that the slower gate clocks allow stays under 0.25% of the forward charge at every corner (`make switches`). A flying equaliser, enabled by the supply detector only above 1.86 V and with READY, gave 21.38% in the macro, but VOUT jumped 14 to 24 mV each time it switched on or off, against the 10 mV allowed, and its 316 transistors made every macro bench about three times slower at every corner, so it was taken out again (Design failures, Layout of the cell pair).
 
 The model row compares the real-number model's wake-up with the transistors' at each corner, both made by the model bench in one run, with the model's parameters taken from block runs at that corner (Datasheet, Model). The sequencer's rows come from Icarus runs on the RTL, and the flow rows from one run of the stock OpenROAD flow, so none of them has a corner.
 
@@ -141,23 +143,23 @@ CI (`.ci/run`) installs what it needs and runs `make test`. The crossings and mi
 
 ## Simulation time
 
-The whole of `.ci/run` on a clean clone of revision 03ed97e took 2447 s (41 minutes) of wall time on this machine's 8 cores, with nothing else running, inside the 45 minutes held and the 120-minute limit. Its processes used 15796 s of user CPU time. The spec group of `signoff/hemp.toml` took 1912 s and its three planted faults 519 s. `signoff/cellpair.toml` (DRC, LVS, extraction, three wake runs and its planted fault) runs beside the macro's sign-off from the start (`make signoff`), so it adds no wall time of its own. A second whole run of `.ci/run` on a clean clone of revision 84ae933, which moves the bench supplies and the parasitic decks' sequencer outputs into shared includes and changes only documents otherwise, took 2193 s (spec group 1712 s, faults 465 s) and gave the same figure for every item, so the tables below still name revision 03ed97e.
+The whole of `.ci/run` on a clean clone of revision d5d9343 took 3117 s (52 minutes) of wall time on this machine's 8 cores, with nothing else running. That is inside the 120-minute limit but over the 45 minutes that the project holds, and this is an open item. Its processes used 20172 s of user CPU time. The spec group of `signoff/hemp.toml` took 2451 s and its three planted faults 628 s. `signoff/cellpair.toml` (DRC, LVS, extraction, three wake runs and its planted fault) runs beside the macro's sign-off from the start (`make signoff`), so it adds no wall time of its own. The last run before this revision's changes (revision 03ed97e) took 2447 s. Every macro run now takes 20 to 35% more CPU time. In runs of 0.4 us of the steady deck at fast_hot made side by side, the same 8300 time points took 12% longer with the supply detector and the half-width gate drivers than on the previous revision, and 22% longer with the final drivers, because ngspice evaluates the detector's 32 transistors at every time point like the rest. The cause of the remaining difference is not known. The stab bench starts about 24 minutes into the spec group and ends it.
 
-The table gives the ngspice runs of that CI run, bench by bench. The CPU time of each run was read from `/proc` every 2 s while it ran, so each figure is within 2 s, and the wall time is the time over which the run was seen. Wall time exceeds CPU time where more runs than cores were running. The model bench's figures include its seven block runs at each corner and its transistor wake-up, and the parasitic bench runs two decks at each corner. The Icarus benches, the stock flow and the copies made for the faults are not in the table.
+The table gives the ngspice runs of that CI run, bench by bench. The CPU time of each run was read from `/proc` every 2 s while it ran, so each figure is within 2 s, and the wall time is the time over which the run was seen. Wall time exceeds CPU time where more runs than cores were running. The model bench's figures include its seven block runs at each corner and its transistor wake-up, and the parasitic bench runs two decks at each corner. The Icarus benches, the stock flow and the extractions of the fault copies are not in the table.
 
 | Bench | Runs | Simulated per run | CPU per run | Wall per run | CPU in all |
 |---|---|---|---|---|---|
-| vout (10 mismatch samples at three corners and one crossing) | 31 | 4.45 us | 165 to 211 s | 165 to 326 s | 5785 s |
-| stab | 3 | 9.02 us | 622 to 652 s | 801 to 862 s | 1918 s |
-| parasitic (two decks a corner, two macros a deck) | 6 | 2.72 us | 281 to 305 s | 391 to 453 s | 1771 s |
-| model (block runs and transistor wake-up) | 23 | up to 4.35 us | 1 to 274 s | up to 365 s | 1397 s |
-| loadstep | 3 | 7.22 us | 284 to 307 s | 336 to 378 s | 891 s |
-| wake | 3 | 4.35 us | 252 to 273 s | 334 to 354 s | 785 s |
-| clockstop | 3 | 3.6 us | 182 to 204 s | 193 to 237 s | 568 s |
-| steady | 3 | 2.6 us | 167 to 179 s | 169 to 179 s | 515 s |
-| shutdown | 4 | 1 us | 26 to 35 s | up to 34 s | 118 s |
-| wake, in the four fault runs | 4 | 4.35 us | 252 to 284 s | 253 to 283 s | 1067 s |
-| wake, in `signoff/cellpair.toml` | 3 | 4.35 us | 250 to 272 s | 330 to 358 s | 775 s |
+| vout (10 mismatch samples at three corners and one crossing) | 31 | 4.45 us | 201 to 290 s | 209 to 442 s | 7499 s |
+| stab | 3 | 9.02 us | 805 to 815 s | 1034 to 1052 s | 2426 s |
+| parasitic (two decks a corner, two macros a deck) | 6 | 2.72 us | 377 to 406 s | 499 to 551 s | 2360 s |
+| model (block runs and transistor wake-up) | 24 | up to 4.35 us | up to 343 s | up to 442 s | 1653 s |
+| loadstep | 3 | 7.22 us | 365 to 384 s | 416 to 479 s | 1121 s |
+| wake | 3 | 4.35 us | 347 to 362 s | 462 to 493 s | 1067 s |
+| steady | 3 | 2.6 us | 194 to 228 s | 193 to 229 s | 642 s |
+| clockstop | 3 | 3.6 us | 188 to 223 s | 193 to 282 s | 622 s |
+| shutdown | 3 | 1 us | 38 to 52 s | 36 to 52 s | 132 s |
+| wake, in the two circuit fault runs | 4 | 4.35 us | 295 to 366 s | 294 to 367 s | 1311 s |
+| wake, in `signoff/cellpair.toml` | 3 | 4.35 us | 351 to 380 s | 462 to 509 s | 1082 s |
 
 ### What keeps the runs short
 
