@@ -356,7 +356,7 @@ def run_missing(runs, cores):
     jobs = {}
     for group, width in ((plain, cores), (alone, 1)):
         if group:
-            started = [Run(run.name, CORNER, run.command(), run.log) for run in group]
+            started = [Run(run.name, run.corner, run.command(), run.log) for run in group]
             jobs.update({job.label: job for job in execute(started, width)})
 
     # judge each run by its summary, because a missed row also makes signoff exit non-zero

@@ -95,7 +95,7 @@ Four planted faults run in CI, each a patch applied to a copy of the project:
 
 The slew-boost fault also moves the model. With it applied to a copy, the model bench at slow_cold fitted a slew of 0.59 V/us in place of 1.18 V/us, and the model's wake-up grew from 1.37 to 2.29 us against 3.09 us for the transistors (`signoff sim signoff/hemp.toml model --corner slow_cold` on the patched copy, extracted pair).
 
-The following figures come from other runs, each named. The mismatch runs, the inner loop margins and the Z_VPMP figures at tt and fast_hot were made before the divider was lightened to 1 MOhm and have not been run again. Z_VPMP at slow_cold (80 Ohm at 100 uA) was run with it.
+The following figures come from other runs, each named. The mismatch runs, the inner loop margins and the Z_VPMP figures at tt and fast_hot were made before the divider was lightened to 1 MOhm and have not been run again. Z_VPMP at slow_cold (80 Ohm at 100 uA) was run with it. None of them but the switch charge has been run since the supply detector was placed and the gate-clock and flying drivers were cut down.
 
 | Figure | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|
@@ -105,7 +105,7 @@ The following figures come from other runs, each named. The mismatch runs, the i
 | wake-up at slow_cold, 10 mismatch samples | | 1.49 us mean, 0.086 us sigma, 1.59 us worst | | `make mismatch`, extracted pair |
 | VOUT at tt, 30 mismatch samples, no load and 100 uA | 3.311 and 3.299 V mean, 12 and 13 mV sigma | | | `make mismatch`, extracted pair |
 
-`make crossings` ran each block's shortest testbench and the macro's wake bench at five crossings of the ranges (Crossings, in `doc/`). Every run passed. It found the regulator's loop gain at 12 dB at ff, 1.62 V and 85 C, which was mended, and Z_VPMP of 92 Ohm at ss, 1.62 V and 85 C against the plan's 80 Ohm. With the 1 MOhm divider it is 95 Ohm there (`make block BENCH=ldo_stab CORNER=slow_hot`, schematic), and the undershoot there is 116.9 mV (`signoff sim signoff/hemp.toml loadstep --corner slow_cold --at temp=85`, extracted pair). `make mismatch` (Mismatch, in `doc/`) keeps VOUT at least 6 sigma inside its 3% window.
+`make crossings` ran each block's shortest testbench and the macro's wake bench at five crossings of the ranges (Crossings, in `doc/`), before the supply detector was placed and the drivers were cut down, and has not been run since. Every run passed then. The supply detector's own testbench (`vdet_trip`) and the clock testbench have been run at all eight corners since (Datasheet, Clock generator and Supply detector). It found the regulator's loop gain at 12 dB at ff, 1.62 V and 85 C, which was mended, and Z_VPMP of 92 Ohm at ss, 1.62 V and 85 C against the plan's 80 Ohm. With the 1 MOhm divider it is 95 Ohm there (`make block BENCH=ldo_stab CORNER=slow_hot`, schematic), and the undershoot there is 116.9 mV (`signoff sim signoff/hemp.toml loadstep --corner slow_cold --at temp=85`, extracted pair). `make mismatch` (Mismatch, in `doc/`) keeps VOUT at least 6 sigma inside its 3% window.
 
 ## Layout of the unit-cell pair
 

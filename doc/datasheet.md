@@ -45,29 +45,30 @@ The corners behind every figure are tt (typical devices, 1.8 V, 27 C), slow_cold
 
 ## Results
 
-The figures below come from `signoff run signoff/hemp.toml`, run by `.ci/run` on a clean clone of revision 03ed97e. The source column says what was simulated. "Extracted pair" means the whole macro at transistor level with the unit-cell pair extracted from its layout (Magic, wiring capacitance), the other blocks as their schematics with estimated wire loads and the well parasitics in place. The sequencer is co-simulated in Icarus in the wake-up, clock-stop and model benches, and held in its pump state in the benches that start at their operating point. Bold marks a missed row.
+The figures below come from `signoff run signoff/hemp.toml`, run by `.ci/run` on a clean clone of revision d5d9343. The source column says what was simulated. "Extracted pair" means the whole macro at transistor level with the unit-cell pair extracted from its layout (Magic, wiring capacitance), the other blocks as their schematics with estimated wire loads and the well parasitics in place. The sequencer is co-simulated in Icarus in the wake-up, clock-stop and model benches, and held in its pump state in the benches that start at their operating point. Bold marks a missed row.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|
 | enable, regulation, READY, disable and discharge | works | yes | yes | yes | extracted pair | wake |
-| wake-up, EN to VOUT within 2%, 100 uA | at most 2 us | 0.89 us | 1.47 us | 0.74 us | extracted pair | wake |
-| EN to READY, 100 uA | at most 2 us | 1.56 us | 1.92 us | 1.46 us | extracted pair | wake |
-| PGOOD falling to READY falling, CLK stopped | at most 100 ns | 0.31 ns | 0.36 ns | 0.45 ns | extracted pair | clockstop |
-| VOUT at no load, 10 mismatch samples | 3.201 to 3.399 V | 3.291 to 3.305 V | 3.286 to 3.300 V | 3.298 to 3.311 V | extracted pair | vout |
-| VOUT at 100 uA, 10 mismatch samples | 3.201 to 3.399 V | 3.289 to 3.303 V | 3.281 to 3.295 V | 3.296 to 3.310 V | extracted pair | vout |
+| wake-up, EN to VOUT within 2%, 100 uA | at most 2 us | 0.90 us | 1.56 us | 0.74 us | extracted pair | wake |
+| EN to READY, 100 uA | at most 2 us | 1.56 us | 1.96 us | 1.46 us | extracted pair | wake |
+| VOUT's error from its final value as READY rises | printed, goal within 1% | -0.44% | -1.42% | +0.31% | extracted pair | wake |
+| PGOOD falling to READY falling, CLK stopped | at most 100 ns | 0.38 ns | 0.68 ns | 0.26 ns | extracted pair | clockstop |
+| VOUT at no load, 10 mismatch samples | 3.201 to 3.399 V | 3.291 to 3.305 V | 3.285 to 3.299 V | 3.298 to 3.311 V | extracted pair | vout |
+| VOUT at 100 uA, 10 mismatch samples | 3.201 to 3.399 V | 3.289 to 3.303 V | 3.281 to 3.294 V | 3.296 to 3.310 V | extracted pair | vout |
 | VOUT at 100 uA at ff, 1.62 V, 85 C | 3.201 to 3.399 V | | | 3.294 V | extracted pair | vout |
-| ripple at 100 uA, peak to peak | at most 50 mV | 2.6 mV | 4.0 mV | 2.9 mV | extracted pair | steady |
-| efficiency at 100 uA | at least 20% | 22.6% | 26.0% | **19.4%** | extracted pair | steady |
-| supply power at 100 uA | at most 1.8 mW at tt | 1.46 mW | | | extracted pair | steady |
-| undershoot on a 10 to 100 uA step | at most 120 mV | 85 mV | 114 mV | 77 mV | extracted pair | loadstep |
-| settling to 1% after the step | at most 2 us | 0.50 us | 0.76 us | 0.40 us | extracted pair | loadstep |
-| ringing, last 1 us of 5 us after the step | at most 10 mV | 0.03 mV | 0.06 mV | 0.01 mV | extracted pair | loadstep |
-| phase margin of the regulation loop | at least 45 deg | 71.2 deg | 63.6 deg | 72.5 deg | extracted pair | stab |
+| ripple at 100 uA, peak to peak | at most 50 mV | 2.3 mV | 3.9 mV | 2.7 mV | extracted pair | steady |
+| efficiency at 100 uA | at least 20% | 23.5% | 26.5% | 20.25% | extracted pair | steady |
+| supply power at 100 uA | at most 1.8 mW at tt | 1.41 mW | | | extracted pair | steady |
+| undershoot on a 10 to 100 uA step | at most 120 mV | 86 mV | 116 mV | 77 mV | extracted pair | loadstep |
+| settling to 1% after the step | at most 2 us | 0.52 us | 0.76 us | 0.40 us | extracted pair | loadstep |
+| ringing, last 1 us of 5 us after the step | at most 10 mV | 0.03 mV | 0.05 mV | 0.01 mV | extracted pair | loadstep |
+| phase margin of the regulation loop | at least 45 deg | 70.9 deg | 61.2 deg | 72.8 deg | extracted pair | stab |
 | shutdown current at 85 C, sequencer gates included | at most 1 uA | 0.021 uA | 0.009 uA | 0.049 uA | extracted pair, sequencer from the flow's netlist | shutdown |
 | power-good hysteresis at VOUT | at least 50 mV | 132.9 mV | 112.7 mV | 152.0 mV | schematic comparator with the regulator's bias | model |
-| model wake-up against the transistors | at most 15% | 1.8% | 7.3% | 5.3% | model and extracted pair | model |
-| VOUT shift from the well parasitics at 85 C, local and output ties | printed | 0.033 and 0.000 mV | -0.011 and -0.41 mV | 0.036 and 0.043 mV | extracted pair | parasitic |
-| peak PNP collector current during wake-up at 85 C, local and output ties | printed | 836 and 417 uA | 577 and 225 uA | 969 and 1106 uA | extracted pair | parasitic |
+| model wake-up against the transistors | at most 15% | 0.3% | 10.4% | 5.0% | model and extracted pair | model |
+| VOUT shift from the well parasitics at 85 C, local and output ties | printed | 0.068 and 0.019 mV | 0.039 and -0.36 mV | 0.063 and 0.070 mV | extracted pair | parasitic |
+| peak PNP collector current during wake-up at 85 C, local and output ties | printed | 1063 and 438 uA | 748 and 227 uA | 1244 and 1313 uA | extracted pair | parasitic |
 
 The ripple is a transient figure. ngspice's devices make no noise in a transient, and no noise estimate is given here. The shutdown figure at tt is mostly the averaging error of the simulation, since the sequencer's gates leak about 1 nA there.
 
@@ -88,13 +89,15 @@ The sequencer runs on CLK gated by EN, so no clock toggles inside the macro whil
 |---|---|---|
 | EN rises to DISCHARGE low | third CLK edge, 33 to 50 ns | sequencer testbench, EN at six clock phases |
 | EN rises to DRIVE_EN high, pump clocks start | fifth CLK edge, about 80 ns | sequencer testbench, wake bench at tt |
-| EN rises to VOUT within 2% of final | 0.89, 1.47 and 0.74 us at tt, slow_cold and fast_hot | wake bench, extracted pair |
+| EN rises to VOUT within 2% of final | 0.90, 1.56 and 0.74 us at tt, slow_cold and fast_hot | wake bench, extracted pair |
 | VOUT crosses the rising trip to PGOOD high | about 0.5 us, set by the comparator's filter (time constant 480 to 593 ns over corners) | model bench, schematic comparator |
 | PGOOD high to READY high | 18 CLK edges (16 clocks of PGOOD and the synchroniser) | sequencer testbench |
-| EN rises to READY high | 1.56, 1.92 and 1.46 us at tt, slow_cold and fast_hot | wake bench, extracted pair |
-| PGOOD low to READY low | a gate delay, whether CLK runs or not (0.31, 0.36 and 0.45 ns at tt, slow_cold and fast_hot with CLK stopped) | sequencer testbench, clock-stop bench, extracted pair |
+| EN rises to READY high | 1.56, 1.96 and 1.46 us at tt, slow_cold and fast_hot | wake bench, extracted pair |
+| PGOOD low to READY low | a gate delay, whether CLK runs or not (0.38, 0.68 and 0.26 ns at tt, slow_cold and fast_hot with CLK stopped) | sequencer testbench, clock-stop bench, extracted pair |
 | EN falls to DISCHARGE high, DRIVE_EN and READY low | one gate delay | sequencer RTL, outputs gated by EN |
 | EN falls to VOUT under 0.1 V | under 1 us | wake bench, extracted pair |
+
+VOUT has not quite reached its final value when READY rises. Averaged over the clock period before READY, it is 0.44% low at tt, 1.42% low at slow_cold and 0.31% high at fast_hot (wake bench, extracted pair, CI run of revision d5d9343). Each lies inside the 2% band of the wake-up figure, and the slow_cold one is outside the 1% that the design aims for, because VOUT sags after the regulator's hand-over there and then creeps up with the divider's time constant.
 
 The rising trip of power-good sits at 3.10 V, and the falling trip 121 to 157 mV lower at every corner and crossing of the block testbenches (pgcomp_trip, schematic comparator, and 133, 113 and 152 mV at tt, slow_cold and fast_hot in the model bench). A drop of VOUT under the falling trip while READY is high clears READY, and READY rises again once power-good has held for another 16 clocks. READY is cleared by the level of PGOOD, not by a clock edge, so it also falls if CLK stops while EN is high. The pump then stops, VOUT falls, and PGOOD falls 0.58 to 0.62 us after the clock stops at 100 uA (clock-stop bench, every corner). Once CLK returns and PGOOD is high again, READY rises 17 clocks later (sequencer testbench). Wait for READY before you drive the antenna switch, and treat a falling READY as a lost bias.
 
@@ -117,7 +120,7 @@ The flying clocks have no charge-recycling equaliser in this revision, and the g
 
 ## Integration
 
-**Supply.** VDD feeds the regulator, the clock drivers and the sequencer. At 100 uA the macro draws about 0.83 mA at tt (1.50 mW, steady bench), and during a wake-up the model's supply current peaks near 2.3 mA for a few hundred nanoseconds while VOUT charges. Decouple VDD close to the macro.
+**Supply.** VDD feeds the regulator, the clock drivers and the sequencer. At 100 uA the macro draws about 0.78 mA at tt (1.41 mW, steady bench, CI run of revision d5d9343), and during a wake-up the model's supply current peaks near 2.3 mA for a few hundred nanoseconds while VOUT charges. Decouple VDD close to the macro.
 
 **VREF.** VREF drives gates only, apart from the start-up tap, which draws about 1 uA while PGOOD is low. VOUT is 2.75 VREF, untrimmed, so any error of VREF appears 2.75 times at VOUT.
 
@@ -127,7 +130,7 @@ The flying clocks have no charge-recycling equaliser in this revision, and the g
 
 **Loading.** VOUT is rated for 0 to 100 uA with 20 pF beside the macro's own 40 pF reservoir.
 
-**Well ties and substrate.** The pump's PMOS n-wells are tied at each stage output and its NMOS switches sit in isolated p-wells over deep n-well, each tied to its stage input. During wake-up the vertical PNPs of the PMOS switches carry up to about 0.95 mA into the substrate with these ties, and 1.1 mA with every n-well on VOUT (parasitic bench, 85 C), so place substrate taps around the macro and keep sensitive receive circuits off its substrate.
+**Well ties and substrate.** The pump's PMOS n-wells are tied at each stage output and its NMOS switches sit in isolated p-wells over deep n-well, each tied to its stage input. During wake-up the vertical PNPs of the PMOS switches carry up to about 1.24 mA into the substrate with these ties, and 1.31 mA with every n-well on VOUT (parasitic bench, 85 C, CI run of revision d5d9343), so place substrate taps around the macro and keep sensitive receive circuits off its substrate.
 
 ## Model
 
@@ -174,6 +177,10 @@ Records made with the model, too long for CI, are in Model records: wake-up time
 ![VOUT and efficiency against load](plot_load.png)
 
 ![VOUT over mismatch samples](plot_mismatch.png)
+
+![Efficiency against VDD at ff and 85 C](plot_supply.png)
+
+The efficiency curve against VDD is drawn at ff and 85 C, with VDD brought to each point from below and from above so that the supply detector starts in a defined state. It shows no step at the detector's trips, because nothing uses HIGH in this revision.
 
 ![Unit-cell pair](cp_pair.png)
 
