@@ -8,8 +8,11 @@ then read block by block and its benches were run on a clean clone, which gave R
 changed regulator (a five-transistor OTA and a fast inner loop) was written up in the regulator
 section of the documents and reviewed before sizing by a reviewer who had not written it, working
 cases by hand and with device sweeps of the PDK, which gave R19 to R26. The model, sequencer and
-flow benches gave R27 and R28. The table keeps each fault,
-the fix taken into the design and the run that covers it. No requirement was eased.
+flow benches gave R27 and R28. The plan's charge-recycling section was read by one reviewer,
+which gave R29 to R32, and the landed macro gave R33 to R37. The supply-enabled equaliser that
+replaced it in the plan was read by one reviewer, which gave R38 to R41, and the wake waveforms
+of a CI run gave R42. The table keeps each fault, the fix taken into the design and the run that
+covers it. No requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -334,3 +337,64 @@ the fix taken into the design and the run that covers it. No requirement was eas
        CI run of revision 03ed97e).
      - ready_clock_lost row (clock-stop bench at every corner); the sequencer testbench (PGOOD
        taken away with CLK stopped, READY within 1 ns and back 17 clocks after CLK restarts).
+   * - R38
+     - An equaliser enable taken at a CLK edge can change inside cell B's join: at ss with high
+       passives cell B's flying crossings fall 0.21 to 0.75 ns before CLK's edges, inside its
+       join window of 1.35 to 3.22 ns, so the enable either never loads or changes with both
+       final stages let go.
+     - serious
+     - Each cell takes the enable from its own phase, through two flip-flops loading on the
+       falling phase edge, ahead of its hold-off chains. The equaliser built that way was
+       taken out of the clock generator again for the reasons in R40 and in Design failures
+       (seventh attempt with the drawn pair), so the product has no enable to take today.
+     - ``tb_clkgen`` at all eight corners with HIGH and READY switched 0.45 ns before a CLK
+       fall, inside cell B's join window at ss, run on the equaliser of revision 1adb324:
+       every first and last join was whole and none came before the enable. The testbench
+       went out with the equaliser, so no run covers it now.
+   * - R39
+     - The budget of the equaliser counted the split final stage twice. The measured levers give
+       792 uA at fast_hot, 21.05%, and a 21% bound would rest on 0.05 points.
+     - serious
+     - Bound restated at 20.5% in CI and 22% as a goal. The rebuilt equaliser gave 21.38% at
+       fast_hot, and 21.77% with the gate-clock drivers at half width (steady bench, extracted
+       pair), but it is not in the product (R40). Gate-clock drivers at a quarter of their first
+       width and flying drivers with half-width middle stages are, and give 20.25% there (CI
+       run of revision d5d9343), which meets the specification's 20% and misses the 20.5% held.
+     - efficiency row and the project's efficiency_margin row at fast_hot (steady bench);
+       ``signoff/pending``.
+   * - R40
+     - With the equaliser at tt and fast_hot the CPU time of CI grows by 7000 to 9500 s, about
+       59 to 65 minutes against the 45 held.
+     - serious
+     - The supply detector keeps the equaliser off below about 1.86 V, so that only fast_hot
+       would run it. That did not save the time: ngspice evaluates every device at every time
+       point whether it switches or not, and the equaliser took the clock generator from 143
+       to 459 transistors. The matrix load of the steady deck at fast_hot took 3.3 times as
+       long for the same time points, and every macro bench at every corner slowed about
+       threefold. The equaliser was taken out, and a next one must cost far fewer devices.
+     - Design failures (seventh attempt with the drawn pair); CI wall time and the table of
+       bench times in the README. Without the equaliser the CI run of revision d5d9343 took 52
+       minutes, over the 45 held, because every macro run took 20 to 35% more CPU time than
+       before.
+   * - R41
+     - The bounds did not judge the equaliser where it costs most: at ss and -40 C its restart
+       from mid-swing runs on VPMP whatever VDD is, and a hysteretic detector started inside
+       its band takes either state.
+     - minor
+     - The enable is HIGH and READY, so no wake-up runs with the equaliser. A load-step deck
+       brings VDD from 1.98 V down to 10 mV above the detector's falling trip at slow_cold and
+       prints the detector's state. With the equaliser of revision 1adb324 it dipped 93.7 mV
+       there, HIGH held (89.9 mV without the equaliser). The steady bench can bring VDD to its
+       value from either side, so the detector starts in a defined state.
+     - ``loadstep_high`` in ``benches/equaliser.toml``, outside the sign-off until an
+       equaliser is built (listed in ``signoff/pending``).
+   * - R42
+     - The output settles slowly after the hand-over. At slow_cold VOUT sags to about 3.24 V
+       after PGOOD before it creeps to 3.291 V, so READY rises with VOUT 1.3% low, and at
+       fast_hot it peaks 1.1% over its final value.
+     - minor
+     - The wake bench prints VOUT's error from its final value as READY rises
+       (``ready_error_pct``, VOUT averaged over the clock period before READY), and the
+       datasheet gives it at every corner. No fix yet: the goal is within 1%.
+     - wake bench at every corner; the wake script's tests of a known RC step and of an
+       overshoot of either sign.

@@ -116,7 +116,22 @@ The clock generator takes CLK, gated by EN and by the sequencer's DRIVE_EN, and 
 
 These come from `make block BENCH=tb_clkgen` at each corner (schematic clock generator at a held VPMP of 1.15 V, 6 pF on each flying clock and 0.5 pF on each gate clock), run on revision 72ed122. Every one of the eight corners of the block testbenches gives no overlap.
 
-The flying clocks have no charge-recycling equaliser in this revision, and the gate clocks have none by design, because joining GATE and GATEN would turn the boosted switches on. Two flying-clock equalisers were built and measured, each joining FLY and FLYN inside the gate non-overlap and ending the join on a level. The second met the efficiency row in the macro (20.57% at fast_hot) but its own logic drew 27.7 uA from VDD, it raised the pump's output resistance at slow_cold by 5.0% and READY rose 2.001 us after EN at slow_cold, so it was not adopted (Design failures, Layout of the cell pair).
+The flying clocks have no charge-recycling equaliser in this revision, and the gate clocks have none by design, because joining GATE and GATEN would turn the boosted switches on. Three flying-clock equalisers were built and measured, each joining FLY and FLYN inside the gate non-overlap. The last one, enabled only above the supply detector's trip and with READY, met the efficiency row in the macro (21.38% at fast_hot), but VOUT jumped 14 to 24 mV each time it switched on or off, and its devices tripled the simulation time of every macro bench, so it was taken out again (Design failures, Layout of the cell pair). The clock generator keeps its HIGH and READY inputs for the next one and ignores them today.
+
+## Supply detector
+
+The supply detector compares a tap of a res_high_po divider on VDD with VREF and raises HIGH while VDD is above its rising trip. A switch in the divider adds hysteresis that follows the resistor ratio. The detector is powered only while EN is high, and HIGH stays low from EN rising until the divider and the comparator's bias have settled. No block uses HIGH in this revision. It is placed for the flying equaliser and a later gain-hopping mode, both of which may run only at a high supply.
+
+| Figure | tt | slow_cold | fast_hot | worst of eight corners |
+|---|---|---|---|---|
+| rising trip | 1.864 V | 1.864 V | 1.864 V | 1.862 to 1.865 V |
+| falling trip | 1.831 V | 1.831 V | 1.832 V | 1.830 to 1.833 V |
+| hysteresis at VDD | 32.4 mV | 32.6 mV | 32.1 mV | at least 32.1 mV |
+| supply current with EN high, VDD 1.78 and 1.95 V | 0.94 and 1.03 uA | 0.86 and 0.93 uA | 1.06 and 1.17 uA | at most 1.24 uA |
+| supply current with EN low, at the corner's supply | 0.06 nA | 0.05 nA | 0.14 nA | at most 0.14 nA |
+| EN rising to HIGH valid, VDD at 1.95 V | 475 ns | 549 ns | 407 ns | at most 549 ns |
+
+These come from `make block BENCH=vdet_trip` at each corner of the block testbenches (schematic detector, VREF through 2 kOhm, VDD ramped at 1 mV/us near the trips). Over 50 fixed-seed mismatch samples (`make block BENCH=vdet_match`) the rising trip has a sigma of 3.9 to 4.3 mV and stays within 1.853 and 1.874 V at every corner, and the hysteresis stays above 31.7 mV. Just above the trip HIGH takes longer to settle after EN, up to about 0.9 us, because the divider must settle with little overdrive.
 
 ## Integration
 
