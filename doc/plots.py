@@ -261,7 +261,7 @@ def plot_supply():
     axis.axhline(20, color="tab:red", linestyle="--", label="specification, at least 20%")
     axis.set_xlabel("VDD (V)")
     axis.set_ylabel("Efficiency at 100 uA (%)")
-    axis.legend(loc="lower right", fontsize="small")
+    axis.legend(loc="upper right", fontsize="small")
     axis.grid(alpha=0.3)
     axis.set_title(f"Power efficiency against VDD across the supply detector's trips, ff and 85 C\n{SUBTITLE}",
                    fontsize="medium")
