@@ -395,6 +395,7 @@ covers it. No requirement was eased.
      - minor
      - The wake bench prints VOUT's error from its final value as READY rises
        (``ready_error_pct``, VOUT averaged over the clock period before READY), and the
-       datasheet gives it at every corner. No fix yet: the goal is within 1%.
+       datasheet gives it at every corner: -0.44%, -1.42% and +0.31% at tt, slow_cold and
+       fast_hot (CI run of revision d5d9343). No fix yet, and slow_cold misses the 1% goal.
      - wake bench at every corner; the wake script's tests of a known RC step and of an
        overshoot of either sign.

@@ -1,6 +1,9 @@
 * HEMP pump clock generator
 .subckt clkgen VDD VPMP VSS CLK EN DRIVE_EN HIGH READY CLKSEQ A_FLY A_FLYN A_GATE A_GATEN B_FLY B_FLYN B_GATE B_GATEN
 
+* HIGH and READY are the enable of a flying equaliser, which this revision
+* does not have, so they are left unconnected.
+
 * Every pfet_01v8 on the VDD rail has L of at least 0.2 um. At 0.15 um it
 * leaks 44 nA/um at ff, 85 C, 1.98 V, against 7 pA/um at 0.2 um.
 
@@ -104,8 +107,8 @@ Xp8 sd se VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4
 * a quarter of what 1.5 ns edges into 24 pF would need (VPMP table, 1.15 V,
 * tt, fanout 16), because its own gate charge is drawn from VPMP every cycle.
 * Wp/Wn of 4 roughly matches rise to fall, so the pair crosses near mid-swing.
-* The two middle stages are half of that taper, whose gate charge
-* cost more than the slower final edges.
+* The two middle stages are at half that taper, because their gate charge,
+* drawn from VPMP every cycle, cost more than the slower final edges.
 Xf1 f1 sd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xf2 f1 sd VPMP VPMP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xf3 f2 f1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -127,9 +130,10 @@ Xg3 sm FLY VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 Xg4 sn g1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * gate clock driver
-* Sized for 1 ns edges into 0.5 pF, the gate net of the extracted pair. The
-* slower rise lets more charge flow back through the PMOS switches, which
-* must stay under 1% of the 4.4 pC a period that they pass forward.
+* Sized for the 0.5 pF gate net of the extracted pair, with edges of 1 to 2 ns
+* at slow_cold. The slower rise lets more charge flow back through the PMOS
+* switches, which must stay under 1% of the 4.4 pC a period that they pass
+* forward (0.24% at fast_hot).
 Xg5 g1 sn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xg6 g1 sn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xg7 GATE g1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -102,7 +102,7 @@ The following figures come from other runs, each named. The mismatch runs, the i
 | Z_VPMP peak up to 1 MHz at 10 and 100 uA | 54 and 58 Ohm | 66 and 80 Ohm | 44 and 44 Ohm | `make block BENCH=ldo_stab`, schematic |
 | inner loop margin, clocks held, 210 and 520 uA drawn | 56, 57, 69 deg | 61, 63, 75 deg | 53, 53, 64 deg | `make block BENCH=ldo_inner`, schematic |
 | charge through the PMOS switches per period, forward and reverse | 4.40 and 0.0016 pC | 4.39 and 0.0000 pC | 4.41 and 0.0106 pC | `make switches` on revision 72ed122, schematic pump and clock generator at a fixed VPMP; the reverse charge is at most 0.24% of the forward charge at all eight corners of the block testbenches |
-| efficiency at 100 uA at ff and 85 C against VDD, brought up from 1.72 V and down from 1.98 V | | | 22.96% at 1.80 V, 22.01% at 1.86 V, 21.40% at 1.90 V, 20.26% at 1.98 V, no step at the detector's trips | `make plots ARGS="--only supply"` on revision 0e90142, extracted pair (Datasheet, Curves) |
+| efficiency at 100 uA at ff and 85 C against VDD, brought up from 1.72 V and down from 1.98 V | | | 22.96% at 1.80 V, 22.01% at 1.86 V, 21.40% at 1.90 V, 20.26% at 1.98 V, no step at the detector's trips | `make plots ARGS="--only supply"` on the circuits of revision d5d9343, extracted pair (Datasheet, Curves) |
 | wake-up at slow_cold, 10 mismatch samples | | 1.49 us mean, 0.086 us sigma, 1.59 us worst | | `make mismatch`, extracted pair |
 | VOUT at tt, 30 mismatch samples, no load and 100 uA | 3.311 and 3.299 V mean, 12 and 13 mV sigma | | | `make mismatch`, extracted pair |
 

@@ -195,7 +195,7 @@ Records made with the model, too long for CI, are in Model records: wake-up time
 
 ![Efficiency against VDD at ff and 85 C](plot_supply.png)
 
-The efficiency curve against VDD is drawn at ff and 85 C, with VDD brought to each point from below and from above so that the supply detector starts in a defined state (steady bench at each point, `make plots` on revision 0e90142, extracted pair). The efficiency falls from 22.96% at 1.80 V to 20.26% at 1.98 V, because the gate-clock charge and the regulator's drop grow with VDD. It shows no step at the detector's trips, because nothing uses HIGH in this revision.
+The efficiency curve against VDD is drawn at ff and 85 C, with VDD brought to each point from below and from above so that the supply detector starts in a defined state (steady bench at each point, `make plots` on the circuits of revision d5d9343, extracted pair). The efficiency falls from 22.96% at 1.80 V to 20.26% at 1.98 V, because the gate-clock charge and the regulator's drop grow with VDD. It shows no step at the detector's trips, because nothing uses HIGH in this revision.
 
 ![Unit-cell pair](cp_pair.png)
 
