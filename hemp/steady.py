@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from hemp.measure import MeasureError, efficiency, read_wrdata, ripple, settled_mean
+from hemp.measure import MeasureError, efficiency, mean_over, read_wrdata, ripple, settled_mean
 
 CLOCK_PERIOD = 20e-9
 PERIODS = 20
@@ -16,10 +16,19 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     print(f"reading {folder / 'steady.txt'} at VDD = {vdd} V")
     try:
-        wave = read_wrdata(folder / "steady.txt", ["vout", "ivdd", "iload"])
+        wave = read_wrdata(folder / "steady.txt", ["vout", "ivdd", "iload", "isequencer", "gates_ready"])
         time = wave["time"]
         # end the window on the last whole clock period of the run
         stop = (time[-1] // CLOCK_PERIOD) * CLOCK_PERIOD
+        start = stop - PERIODS * CLOCK_PERIOD
+
+        # check that the sequencer's gates hold their ready state across the window
+        inside = (time >= start) & (time <= stop)
+        lowest = wave["gates_ready"][inside].min()
+        print(f"  the sequencer's READY is at least {lowest:.3f} V across the window")
+        if lowest < 0.9 * vdd:
+            raise MeasureError("the sequencer's gates are not in their ready state across the window")
+        sequencer = mean_over(time, wave["isequencer"], start, stop)
 
         # check that VOUT has stopped moving across the window
         drift = settled_mean(time, wave["vout"], stop, CLOCK_PERIOD, PERIODS // 2, SETTLED_V)[1]
@@ -33,6 +42,7 @@ def main():
     print(f"ripple_mv = {swing * 1e3:.3f}")
     print(f"efficiency_pct = {ratio * 100:.3f}")
     print(f"supply_mw = {supply * 1e3:.4f}")
+    print(f"sequencer_ua = {sequencer * 1e6:.3f}")
     return 0
 
 
