@@ -23,14 +23,25 @@ module hemp_seq (
     localparam int GoodClocks = 16;
 
     state_t state;
+    logic clock_enable;
+    logic clock_gated;
     logic [1:0] en_sync;
     logic [1:0] pgood_sync;
     logic [4:0] count;
     logic ready_flag;
     logic ready_clear_n;
 
+    // Stop the flops' clock in the ready state
+    // Nothing changes there until PGOOD or EN falls, and both act through
+    // asynchronous clears, which also reopen the gate. An enable that reopens
+    // it right at a CLK edge can shorten one pulse, and then only the Gray
+    // state bit and the first PGOOD synchroniser flop see a changing input.
+    assign clock_enable = !(state == READY && ready_flag);
+
+    hemp_clock_gate clock_gate (.clk(clk), .enable(clock_enable), .clk_gated(clock_gated));
+
     // synchronise EN and PGOOD
-    always_ff @(posedge clk or negedge en) begin
+    always_ff @(posedge clock_gated or negedge en) begin
         if (!en) begin
             en_sync <= 2'b00;
             pgood_sync <= 2'b00;
@@ -41,7 +52,7 @@ module hemp_seq (
     end
 
     // step through the wake-up
-    always_ff @(posedge clk or negedge en) begin
+    always_ff @(posedge clock_gated or negedge en) begin
         if (!en) begin
             state <= OFF;
             count <= '0;
@@ -85,7 +96,7 @@ module hemp_seq (
     // PGOOD drop always costs a whole new count.
     assign ready_clear_n = en && pgood;
 
-    always_ff @(posedge clk or negedge ready_clear_n) begin
+    always_ff @(posedge clock_gated or negedge ready_clear_n) begin
         if (!ready_clear_n)
             ready_flag <= 1'b0;
         else if (state == PUMP && pgood_sync[1] && count == 5'(GoodClocks - 1))
@@ -99,5 +110,29 @@ module hemp_seq (
     assign discharge = !en || state == OFF;
     assign drive_en = en && state[1];
     assign ready = en && state == READY && ready_flag;
+
+endmodule
+
+// Clock gate
+// Synthesis takes the kit's integrated clock gate, whose latch and AND sit in
+// one cell. The latch is open while CLK is low, so the enable reaches the
+// gated clock only at the next rising edge.
+module hemp_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic clk_gated
+);
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlclkp_1 kit_gate (.CLK(clk), .GATE(enable), .GCLK(clk_gated));
+`else
+    logic enable_latched;
+
+    always_latch begin
+        if (!clk) enable_latched <= enable;
+    end
+
+    assign clk_gated = clk & enable_latched;
+`endif
 
 endmodule
