@@ -62,6 +62,10 @@ module seq_tb;
     integer edges = 0;
     always @(posedge clock_gated) edges++;
 
+    // count the clock edges that reach the sequencer's flops
+    integer flop_edges = 0;
+    always @(posedge dut.sequencer.clock_gated) flop_edges++;
+
     // record every output and PGOOD transition
     integer discharge_rises = 0, discharge_falls = 0, drive_rises = 0, drive_falls = 0;
     integer ready_rises = 0, ready_falls = 0, pgood_rises = 0, pgood_falls = 0;
@@ -239,6 +243,12 @@ module seq_tb;
               "an output went back during the wake-up");
         check(regulated(vout), $sformatf("VOUT is %0.4f V at READY, outside %0.1f V within %0.0f percent",
                                          vout, VoutNominal, Regulation * 100.0));
+
+        // check that the flops' clock stops while READY holds
+        flop_edges = 0;
+        repeat (10) @(posedge clk);
+        check(ready === 1'b1 && flop_edges == 0,
+              $sformatf("the sequencer's flops saw %0d clock edges in 10 clocks of READY, expected none", flop_edges));
 
         $display("%s: discharge released %0.1f ns and drivers %0.1f ns after EN, READY at %0.3f us, VOUT %0.4f V",
                  case_name, discharge_fell_time - base_time, drive_rose_time - base_time,
