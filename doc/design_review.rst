@@ -3,16 +3,17 @@ HEMP design review
 
 The plan was reviewed before design work by reviewers who had not written it. They had the
 requirements and the plan only, worked concrete cases through it by hand, and reported the faults
-that they could show. A second reading of the plan added R10 and R11. The landed first circuit was
-then read block by block and its benches were run on a clean clone, which gave R12 to R18. The
-changed regulator (a five-transistor OTA and a fast inner loop) was written up in the regulator
-section of the documents and reviewed before sizing by a reviewer who had not written it, working
-cases by hand and with device sweeps of the PDK, which gave R19 to R26. The model, sequencer and
-flow benches gave R27 and R28. The plan's charge-recycling section was read by one reviewer,
-which gave R29 to R32, and the landed macro gave R33 to R37. The supply-enabled equaliser that
-replaced it in the plan was read by one reviewer, which gave R38 to R41, and the wake waveforms
-of a CI run gave R42. The table keeps each fault, the fix taken into the design and the run that
-covers it. No requirement was eased.
+that they could show. A second reading of the plan added R10 and R11. The landed first circuit
+was then read block by block and its benches were run on a clean clone, which gave R12 to R18.
+The changed regulator (a five-transistor OTA and a fast inner loop) was written up in the
+regulator section of the documents and reviewed before sizing by a reviewer who had not written
+it, working cases by hand and with device sweeps of the PDK, which gave R19 to R26. The model,
+sequencer and flow benches gave R27 and R28. The plan's charge-recycling section was read by one
+reviewer, which gave R29 to R32, and the landed macro gave R33 to R37. The supply-enabled
+equaliser that replaced it in the plan was read by one reviewer, which gave R38 to R41, and the
+wake waveforms of a CI run gave R42. The steady bench with the sequencer's gates gave R43, and
+the datasheet's statements of the sequencer's reset and of READY gave R44. The table keeps each
+fault, the fix taken into the design and the run that covers it. No requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -399,3 +400,15 @@ covers it. No requirement was eased.
        fast_hot (CI run of revision d5d9343). No fix yet, and slow_cold misses the 1% goal.
      - wake bench at every corner; the wake script's tests of a known RC step and of an
        overshoot of either sign.
+   * - R43
+     - The steady bench left out the sequencer's gates. Counted, their clock draws 17.7 uA and
+       the efficiency at fast_hot falls to 19.82%.
+     - minor
+     - Flops' clock gated off in the ready state: 0.47 uA, 20.23%.
+     - steady bench with the gates
+   * - R44
+     - The datasheet claimed known RTL outputs after power-up with EN low and no edge, and a
+       valid READY while VDD ramps with EN high.
+     - minor
+     - Both statements narrowed, with advice under Model and Integration.
+     - seqreset test, documents only

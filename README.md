@@ -26,7 +26,7 @@ The datasheet (Datasheet, in `doc/`) is the user guide: ports, operating conditi
 | EN | in | VDD logic | asynchronous |
 | VREF | in | 1.2 V | gates, and the start-up tap while PGOOD is low |
 | VOUT | out | 3.3 V | 0 to 100 uA, 20 pF external |
-| READY | out | VDD logic | VOUT regulated |
+| READY | out | VDD logic | VOUT regulated, valid only while VDD is within its range |
 
 ## Blocks
 
@@ -73,7 +73,7 @@ Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capaci
 | power-good hysteresis at VOUT | at least 50 mV (own row) | 132.9 mV | 112.7 mV | 152.0 mV | model |
 | model wake-up against the transistors | at most 15% | 0.3% | 10.4% | 5.0% | model |
 | sequencer testbench around the model, failures of checks | 0 | 0 of 345 (no corner) | | | seq |
-| unknown outputs after power-up with EN low | 0 | 0 (no corner) | | | seqreset |
+| unknown outputs after power-up while EN stays low | 0 | 0 (no corner) | | | seqreset |
 | routing violations, and worst slack at the slow and fast Liberty corners with a 5% derate | 0, at least 0 ns | 0, 0.69 and 0.204 ns (no corner) | | | flow |
 | VOUT shift from the well parasitics at 85 C, local and output ties | (printed) | 0.068 and 0.019 mV | 0.039 and -0.36 mV | 0.063 and 0.070 mV | parasitic |
 | peak PNP collector current during wake-up at 85 C, local and output ties | (printed) | 1063 and 438 uA | 748 and 227 uA | 1244 and 1313 uA | parasitic |

@@ -26,7 +26,7 @@ A linear regulator sets VPMP, the supply of two interleaved cross-coupled two-st
 | EN | in | VDD logic | enable, asynchronous, active high |
 | VREF | in | 1.2 V | sets VOUT at 2.75 VREF, gate load only apart from about 1 uA during start-up |
 | VOUT | out | 3.3 V | gate-bias output, 0 to 100 uA |
-| READY | out | VDD logic | high while VOUT is regulated |
+| READY | out | VDD logic | high while VOUT is regulated, valid only while VDD is within its operating range |
 
 ## Operating conditions
 
@@ -77,7 +77,7 @@ The sequencer and its flow have no corner:
 | Figure | Limit | Result | Source | Bench |
 |---|---|---|---|---|
 | failed checks of the sequencer testbench, around the model | 0 | 0 of 345 | RTL and model, Icarus | seq |
-| unknown outputs after power-up with EN low and no edge | 0 | 0 | RTL, Icarus | seqreset |
+| unknown outputs after power-up while EN stays low | 0 | 0 | RTL, Icarus | seqreset |
 | detailed-routing violations on sky130hd | 0 | 0 | stock OpenROAD flow | flow |
 | worst setup or hold slack, 5% derate, slow and fast Liberty | at least 0 ns | 0.69 and 0.204 ns | stock OpenROAD flow | flow |
 
@@ -143,13 +143,17 @@ These come from `make block BENCH=vdet_trip` at each corner of the block testben
 
 **EN and READY.** Raise EN and wait for READY before you rely on VOUT. Dropping EN at any time closes the discharge switch, which takes VOUT below 0.1 V within 1 us.
 
+READY is valid only while VDD is within its operating range. If EN is high while VDD ramps up, READY can pulse high with VOUT at ground before VDD reaches that range. Hold EN low until VDD is within range, or ignore READY until then.
+
 **Loading.** VOUT is rated for 0 to 100 uA with 20 pF beside the macro's own 40 pF reservoir.
 
 **Well ties and substrate.** The pump's PMOS n-wells are tied at each stage output and its NMOS switches sit in isolated p-wells over deep n-well, each tied to its stage input. During wake-up the vertical PNPs of the PMOS switches carry up to about 1.24 mA into the substrate with these ties, and 1.31 mA with every n-well on VOUT (parasitic bench, 85 C, CI run of revision d5d9343), so place substrate taps around the macro and keep sensitive receive circuits off its substrate.
 
 ## Model
 
-`model/hemp_model.sv` is a real-number SystemVerilog model of the macro for system simulation. It runs in Icarus and instantiates the sequencer's RTL, so its wake-up follows the same sequence as the silicon.
+`model/hemp_model.sv` is a real-number SystemVerilog model of the macro for system simulation. It runs in Icarus and instantiates the sequencer's RTL, so once the RTL has been cleared its wake-up follows the same sequence as the silicon.
+
+The RTL is cleared only by an edge of EN, whereas the gates are cleared by its level. Give EN an edge at the start of a simulation (for example from X to 0). Otherwise DISCHARGE, DRIVE_EN and READY are unknown from the first rise of EN to the first clock edge.
 
 | Part | Equation |
 |---|---|
