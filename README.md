@@ -40,12 +40,12 @@ The datasheet (Datasheet, in `doc/`) is the user guide: ports, operating conditi
 | pump cell | `spice/cp_cell.spice`, `spice/cp_pair.spice` | two cross-coupled stages with thick-oxide NMOS switches in isolated p-wells and PMOS switches with boosted gates and gate clamps; the pair holds cells A and B |
 | well parasitics | `spice/pump.spice` | vertical PNPs, well resistance and junction capacitance of every PMOS n-well and NMOS deep n-well, with the drawn areas |
 | output stage | `spice/outstage.spice` | 40 pF reservoir and the discharge switch |
-| sequencer | `rtl/hemp_seq.sv` | synchronised EN, DRIVE_EN and DISCHARGE, READY after 16 clocks of PGOOD, outputs gated by the level of EN; co-simulated through Icarus, and placed and routed on sky130hd by the stock OpenROAD flow (`flow/`) |
+| sequencer | `rtl/hemp_seq.sv` | synchronised EN, DRIVE_EN and DISCHARGE, READY after 16 clocks of PGOOD, outputs gated by the level of EN, the flops' clock stopped in the ready state by the kit's integrated clock gate; co-simulated through Icarus, and placed and routed on sky130hd by the stock OpenROAD flow (`flow/`) |
 | model | `model/hemp_model.sv` | real-number model of the macro with the sequencer's RTL inside, its parameters taken from block simulations at each corner |
 
 ## Results
 
-Every figure in the first table comes from one `signoff run signoff/hemp.toml`, run by `.ci/run` on a clean clone of revision d5d9343. The two pump cells are simulated as extracted from the drawn pair (`cp_pair`, Magic extraction with wiring capacitance), and the other blocks as their schematics with estimated wire loads. The whole macro runs at transistor level with the well parasitics in place. The wake, clock-stop and model benches co-simulate the sequencer, and the benches that start at their operating point hold its outputs at their pump-state levels (Simulation time, below). The last column names the bench of `signoff/hemp.toml` that made each figure, and `signoff/pending` lists every open item.
+Every figure in the first table comes from one `signoff run signoff/hemp.toml`, run by `.ci/run` on a clean clone of revision 0838ba7. The two pump cells are simulated as extracted from the drawn pair (`cp_pair`, Magic extraction with wiring capacitance), and the other blocks as their schematics with estimated wire loads. The whole macro runs at transistor level with the well parasitics in place. The wake, clock-stop and model benches co-simulate the sequencer, and the benches that start at their operating point hold its outputs at their pump-state levels (Simulation time, below). The steady bench also holds the sequencer's gate netlist from the flow on VDD and CLKSEQ, so the efficiency and supply power count its current. The last column names the bench of `signoff/hemp.toml` that made each figure, and `signoff/pending` lists every open item.
 
 Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low).
 
@@ -60,8 +60,9 @@ Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capaci
 | VOUT at 100 uA, 10 mismatch samples | 3.201 to 3.399 V | 3.289 to 3.303 V | 3.281 to 3.294 V | 3.296 to 3.310 V | vout |
 | VOUT at 100 uA at ff, 1.62 V, 85 C (a crossing) | 3.201 to 3.399 V | | | 3.294 V | vout |
 | ripple at 100 uA | at most 50 mV (stretch 20 mV) | 2.3 mV | 3.9 mV | 2.7 mV | steady |
-| efficiency at 100 uA | at least 20% (stretch 30%) | 23.5% | 26.5% | 20.25% | steady |
-| efficiency at 100 uA at fast_hot, with margin | at least 20.5% (own row) | | | **20.25%, missed** | steady |
+| efficiency at 100 uA, the sequencer's gates counted | at least 20% (stretch 30%) | 23.46% | 26.49% | 20.23% | steady |
+| efficiency at 100 uA at fast_hot, with margin | at least 20.5% (own row) | | | **20.23%, missed** | steady |
+| the sequencer's supply current in the ready state, clock gated | (printed) | 0.34 uA | 0.29 uA | 0.47 uA | steady |
 | supply power at 100 uA | at most 1.8 mW at tt | 1.41 mW | | | steady |
 | undershoot, 10 to 100 uA step, clock-period average | at most 120 mV | 86 mV | 116 mV | 77 mV | loadstep |
 | raw dip of VOUT on the same step | (printed) | 87 mV | 118 mV | 79 mV | loadstep |
@@ -72,7 +73,7 @@ Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capaci
 | shutdown current at 85 C, with the sequencer's gates from the flow's netlist | at most 1 uA | 0.021 uA | 0.009 uA | 0.049 uA | shutdown |
 | power-good hysteresis at VOUT | at least 50 mV (own row) | 132.9 mV | 112.7 mV | 152.0 mV | model |
 | model wake-up against the transistors | at most 15% | 0.3% | 10.4% | 5.0% | model |
-| sequencer testbench around the model, failures of checks | 0 | 0 of 345 (no corner) | | | seq |
+| sequencer testbench around the model, failures of checks | 0 | 0 of 354 (no corner) | | | seq |
 | unknown outputs after power-up while EN stays low | 0 | 0 (no corner) | | | seqreset |
 | routing violations, and worst slack at the slow and fast Liberty corners with a 5% derate | 0, at least 0 ns | 0, 0.69 and 0.204 ns (no corner) | | | flow |
 | VOUT shift from the well parasitics at 85 C, local and output ties | (printed) | 0.068 and 0.019 mV | 0.039 and -0.36 mV | 0.063 and 0.070 mV | parasitic |
@@ -80,7 +81,7 @@ Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capaci
 
 The undershoot is read on VOUT averaged over each clock period, as the specification's measurement rule asks, and the loadstep bench prints the raw dip, ripple included, beside it. The parasitic bench runs at 85 C at every corner's process and supply. The well parasitics move the settled output by under 0.5 mV, but the vertical PNPs carry up to 1.3 mA into the substrate during wake-up. VOUT's error as READY rises is read on VOUT averaged over the clock period before READY, against the final value of the wake-up measurement. The rows marked as own rows are the project's, in `signoff/hemp.toml`, beside the specification's.
 
-Efficiency meets its row at fast_hot, at 20.25%, a quarter of a point above it. The project holds it at 20.5% there in a row of its own, because the steady deck's step limit alone moves the figure by about 0.16 points, and that row is still missed and on the pending list. With the schematic pair the efficiency at fast_hot was 22.6%, and the wiring of the drawn pair, mostly the MIM bottom plates of the flying clocks, costs about 145 uA of supply current. Cutting the gate-clock drivers to a quarter of their first width (sized for their 0.5 pF load) and the flying drivers' middle stages to half took it from 19.41% to 20.25%. The reverse charge through the PMOS switches that the slower gate clocks allow stays under 0.25% of the forward charge at every corner (`make switches`). A flying equaliser, enabled by the supply detector only above 1.86 V and with READY, gave 21.38% in the macro, but VOUT jumped 14 to 24 mV each time it switched on or off, against the 10 mV allowed, and its 316 transistors made every macro bench about three times slower at every corner, so it was taken out again (Design failures, Layout of the cell pair).
+Efficiency meets its row at fast_hot, at 20.23% with the sequencer's gates counted, about a quarter of a point above it. The project holds it at 20.5% there in a row of its own, because the steady deck's step limit alone moves the figure by about 0.16 points, and that row is still missed and on the pending list. With the schematic pair the efficiency at fast_hot was 22.6%, and the wiring of the drawn pair, mostly the MIM bottom plates of the flying clocks, costs about 145 uA of supply current. Cutting the gate-clock drivers to a quarter of their first width (sized for their 0.5 pF load) and the flying drivers' middle stages to half took it from 19.41% to 20.25%, with the sequencer left out. Counted, the sequencer's flops and clock tree drew 17.7 uA at 50 MHz in the ready state and took it to 19.82% (revision 3d36997), so the sequencer now stops its flops' clock there through the kit's integrated clock gate, and draws 0.47 uA (Design failures, Integration). The reverse charge through the PMOS switches that the slower gate clocks allow stays under 0.25% of the forward charge at every corner (`make switches`). A flying equaliser, enabled by the supply detector only above 1.86 V and with READY, gave 21.38% in the macro, but VOUT jumped 14 to 24 mV each time it switched on or off, against the 10 mV allowed, and its 316 transistors made every macro bench about three times slower at every corner, so it was taken out again (Design failures, Layout of the cell pair).
 
 The model row compares the real-number model's wake-up with the transistors' at each corner, both made by the model bench in one run, with the model's parameters taken from block runs at that corner (Datasheet, Model). The sequencer's rows come from Icarus runs on the RTL, and the flow rows from one run of the stock OpenROAD flow, so none of them has a corner.
 
@@ -102,7 +103,7 @@ The following figures come from other runs, each named. The mismatch runs, the i
 | Z_VPMP peak up to 1 MHz at 10 and 100 uA | 54 and 58 Ohm | 66 and 80 Ohm | 44 and 44 Ohm | `make block BENCH=ldo_stab`, schematic |
 | inner loop margin, clocks held, 210 and 520 uA drawn | 56, 57, 69 deg | 61, 63, 75 deg | 53, 53, 64 deg | `make block BENCH=ldo_inner`, schematic |
 | charge through the PMOS switches per period, forward and reverse | 4.40 and 0.0016 pC | 4.39 and 0.0000 pC | 4.41 and 0.0106 pC | `make switches` on revision 72ed122, schematic pump and clock generator at a fixed VPMP; the reverse charge is at most 0.24% of the forward charge at all eight corners of the block testbenches |
-| efficiency at 100 uA at ff and 85 C against VDD, brought up from 1.72 V and down from 1.98 V | | | 22.96% at 1.80 V, 22.01% at 1.86 V, 21.40% at 1.90 V, 20.26% at 1.98 V, no step at the detector's trips | `make plots ARGS="--only supply"` on the circuits of revision d5d9343, extracted pair (Datasheet, Curves) |
+| efficiency at 100 uA at ff and 85 C against VDD, brought up from 1.72 V and down from 1.98 V | | | 22.96% at 1.80 V, 22.01% at 1.86 V, 21.40% at 1.90 V, 20.26% at 1.98 V, no step at the detector's trips | `make plots ARGS="--only supply"` on the circuits of revision d5d9343, extracted pair, before the steady bench held the sequencer's gates (Datasheet, Curves) |
 | wake-up at slow_cold, 10 mismatch samples | | 1.49 us mean, 0.086 us sigma, 1.59 us worst | | `make mismatch`, extracted pair |
 | VOUT at tt, 30 mismatch samples, no load and 100 uA | 3.311 and 3.299 V mean, 12 and 13 mV sigma | | | `make mismatch`, extracted pair |
 
@@ -144,27 +145,29 @@ CI (`.ci/run`) installs what it needs and runs `make test`. The crossings and mi
 
 ## Simulation time
 
-The whole of `.ci/run` on a clean clone of revision d5d9343 took 3117 s (52 minutes) of wall time on this machine's 8 cores, with nothing else running. That is inside the 120-minute limit but over the 45 minutes that the project holds, and this is an open item. Its processes used 20172 s of user CPU time. The spec group of `signoff/hemp.toml` took 2451 s and its three planted faults 628 s. `signoff/cellpair.toml` (DRC, LVS, extraction, three wake runs and its planted fault) runs beside the macro's sign-off from the start (`make signoff`), so it adds no wall time of its own. The last run before this revision's changes (revision 03ed97e) took 2447 s. Every macro run now takes 20 to 35% more CPU time. In runs of 0.4 us of the steady deck at fast_hot made side by side, the same 8300 time points took 12% longer with the supply detector and the half-width gate drivers than on the previous revision, and 22% longer with the final drivers, because ngspice evaluates the detector's 32 transistors at every time point like the rest. The cause of the remaining difference is not known. The stab bench starts about 24 minutes into the spec group and ends it.
+The whole of `.ci/run` on a clean clone of revision 0838ba7 took 7187 s (119.8 minutes) of wall time on this machine's 8 cores, with nothing else running apart from one 68 s block run outside CI. That is just inside the 120-minute limit and far over the 45 minutes that the project holds, and this is an open item. Its processes used 48181 s of user CPU time. The spec group of `signoff/hemp.toml` took 5948 s and its three planted faults 1204 s, which run after it. `signoff/cellpair.toml` (DRC, LVS, extraction, three wake runs and its planted fault) runs beside the macro's sign-off from the start (`make signoff`), so it adds no wall time of its own.
+
+In this run every bench took about twice the CPU time of the previous CI run (revision d5d9343, 52 minutes), whose circuits are the same apart from the steady deck and the sequencer: the vout bench's 31 runs took 17898 CPU seconds against 7499, and the wake bench's three 2500 against 1067. The steady bench now holds the sequencer's gates, whose 674 transistors make that deck take about four times its former CPU time (1642 s with them and 388 s without, at fast_hot, one run each outside CI, the same 53,900 time points), so its three runs took 6057 CPU seconds. By that run's bench times, the steady deck's added CPU time would lengthen CI there by about 4 minutes, an estimate that no run has checked.
 
 The table gives the ngspice runs of that CI run, bench by bench. The CPU time of each run was read from `/proc` every 2 s while it ran, so each figure is within 2 s, and the wall time is the time over which the run was seen. Wall time exceeds CPU time where more runs than cores were running. The model bench's figures include its seven block runs at each corner and its transistor wake-up, and the parasitic bench runs two decks at each corner. The Icarus benches, the stock flow and the extractions of the fault copies are not in the table.
 
 | Bench | Runs | Simulated per run | CPU per run | Wall per run | CPU in all |
 |---|---|---|---|---|---|
-| vout (10 mismatch samples at three corners and one crossing) | 31 | 4.45 us | 201 to 290 s | 209 to 442 s | 7499 s |
-| stab | 3 | 9.02 us | 805 to 815 s | 1034 to 1052 s | 2426 s |
-| parasitic (two decks a corner, two macros a deck) | 6 | 2.72 us | 377 to 406 s | 499 to 551 s | 2360 s |
-| model (block runs and transistor wake-up) | 24 | up to 4.35 us | up to 343 s | up to 442 s | 1653 s |
-| loadstep | 3 | 7.22 us | 365 to 384 s | 416 to 479 s | 1121 s |
-| wake | 3 | 4.35 us | 347 to 362 s | 462 to 493 s | 1067 s |
-| steady | 3 | 2.6 us | 194 to 228 s | 193 to 229 s | 642 s |
-| clockstop | 3 | 3.6 us | 188 to 223 s | 193 to 282 s | 622 s |
-| shutdown | 3 | 1 us | 38 to 52 s | 36 to 52 s | 132 s |
-| wake, in the two circuit fault runs | 4 | 4.35 us | 295 to 366 s | 294 to 367 s | 1311 s |
-| wake, in `signoff/cellpair.toml` | 3 | 4.35 us | 351 to 380 s | 462 to 509 s | 1082 s |
+| vout (10 mismatch samples at three corners and one crossing) | 31 | 4.45 us | 453 to 659 s | 473 to 1001 s | 17898 s |
+| steady, with the sequencer's gates | 3 | 2.6 us | 2011 to 2024 s | 2282 to 2302 s | 6057 s |
+| stab | 3 | 9.02 us | 1563 to 1654 s | 1860 to 1892 s | 4793 s |
+| parasitic (two decks a corner, two macros a deck) | 6 | 2.72 us | 759 to 802 s | 855 to 988 s | 4649 s |
+| model (block runs and transistor wake-up) | 24 | up to 4.35 us | up to 639 s | up to 751 s | 3162 s |
+| wake | 3 | 4.35 us | 808 to 854 s | 1108 to 1148 s | 2500 s |
+| loadstep | 3 | 7.22 us | 732 to 795 s | 732 to 798 s | 2302 s |
+| clockstop | 3 | 3.6 us | 412 to 436 s | 469 to 505 s | 1282 s |
+| shutdown | 3 | 1 us | 82 to 96 s | 80 to 97 s | 259 s |
+| wake, in the two circuit fault runs | 4 | 4.35 us | 530 to 664 s | 532 to 666 s | 2420 s |
+| wake, in `signoff/cellpair.toml` | 3 | 4.35 us | 800 to 849 s | 1092 to 1171 s | 2496 s |
 
 ### What keeps the runs short
 
-The vout, steady, loadstep and stab benches start near their operating point and read windows that their scripts check for settling. They include `benches/running.spice`, which holds VOUT at its nominal value and PGOOD low in the operating point only. The start-up amplifier then sets VPMP near its value at 100 uA, and the main amplifier's output, the slowest node of the loop, follows from the devices of the corner. EN is high from the start, and the sequencer's outputs are held at their levels in the pump state (DISCHARGE low, DRIVE_EN and READY high) through its output cells. A co-simulated sequencer would cost four times the time points, because its analog-to-digital bridge keeps ngspice's step near 50 ps through every clock period. Where a figure needs short steps, the deck limits them itself: 100 ps for vout and loadstep and 50 ps for steady and stab. The comparisons behind these choices are in Design failures, Benches started at their operating point.
+The vout, steady, loadstep and stab benches start near their operating point and read windows that their scripts check for settling. They include `benches/running.spice`, which holds VOUT at its nominal value and PGOOD low in the operating point only. The start-up amplifier then sets VPMP near its value at 100 uA, and the main amplifier's output, the slowest node of the loop, follows from the devices of the corner. EN is high from the start, and the sequencer's outputs are held at their levels in the pump state (DISCHARGE low, DRIVE_EN and READY high) through its output cells. A co-simulated sequencer would cost four times the time points, because its analog-to-digital bridge keeps ngspice's step near 50 ps through every clock period. The steady bench also holds the flow's gate netlist of the sequencer on VDD and CLKSEQ, so that its current counts. Its EN input rises 2 ns into the run, which clears the flops, and the script checks that the gates hold their ready state across the window. With their 674 transistors the deck takes about four times the CPU time that it takes without them. Where a figure needs short steps, the deck limits them itself: 100 ps for vout and loadstep and 50 ps for steady and stab. The comparisons behind these choices are in Design failures, Benches started at their operating point.
 
 | Bench | Window | Fails when |
 |---|---|---|

@@ -45,7 +45,7 @@ The corners behind every figure are tt (typical devices, 1.8 V, 27 C), slow_cold
 
 ## Results
 
-The figures below come from `signoff run signoff/hemp.toml`, run by `.ci/run` on a clean clone of revision d5d9343. The source column says what was simulated. "Extracted pair" means the whole macro at transistor level with the unit-cell pair extracted from its layout (Magic, wiring capacitance), the other blocks as their schematics with estimated wire loads and the well parasitics in place. The sequencer is co-simulated in Icarus in the wake-up, clock-stop and model benches, and held in its pump state in the benches that start at their operating point. Bold marks a missed row.
+The figures below come from `signoff run signoff/hemp.toml`, run by `.ci/run` on a clean clone of revision 0838ba7. The source column says what was simulated. "Extracted pair" means the whole macro at transistor level with the unit-cell pair extracted from its layout (Magic, wiring capacitance), the other blocks as their schematics with estimated wire loads and the well parasitics in place. The sequencer is co-simulated in Icarus in the wake-up, clock-stop and model benches, and held in its pump state in the benches that start at their operating point. The steady bench also holds the sequencer's gate netlist from the flow on VDD and CLKSEQ, so the efficiency and supply power count its current. Bold marks a missed row.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -58,7 +58,8 @@ The figures below come from `signoff run signoff/hemp.toml`, run by `.ci/run` on
 | VOUT at 100 uA, 10 mismatch samples | 3.201 to 3.399 V | 3.289 to 3.303 V | 3.281 to 3.294 V | 3.296 to 3.310 V | extracted pair | vout |
 | VOUT at 100 uA at ff, 1.62 V, 85 C | 3.201 to 3.399 V | | | 3.294 V | extracted pair | vout |
 | ripple at 100 uA, peak to peak | at most 50 mV | 2.3 mV | 3.9 mV | 2.7 mV | extracted pair | steady |
-| efficiency at 100 uA | at least 20% | 23.5% | 26.5% | 20.25% | extracted pair | steady |
+| efficiency at 100 uA, the sequencer's gates counted | at least 20% | 23.46% | 26.49% | 20.23% | extracted pair, sequencer from the flow's netlist | steady |
+| the sequencer's supply current in the ready state | printed | 0.34 uA | 0.29 uA | 0.47 uA | sequencer from the flow's netlist | steady |
 | supply power at 100 uA | at most 1.8 mW at tt | 1.41 mW | | | extracted pair | steady |
 | undershoot on a 10 to 100 uA step | at most 120 mV | 86 mV | 116 mV | 77 mV | extracted pair | loadstep |
 | settling to 1% after the step | at most 2 us | 0.52 us | 0.76 us | 0.40 us | extracted pair | loadstep |
@@ -76,14 +77,14 @@ The sequencer and its flow have no corner:
 
 | Figure | Limit | Result | Source | Bench |
 |---|---|---|---|---|
-| failed checks of the sequencer testbench, around the model | 0 | 0 of 345 | RTL and model, Icarus | seq |
+| failed checks of the sequencer testbench, around the model | 0 | 0 of 354 | RTL and model, Icarus | seq |
 | unknown outputs after power-up while EN stays low | 0 | 0 | RTL, Icarus | seqreset |
 | detailed-routing violations on sky130hd | 0 | 0 | stock OpenROAD flow | flow |
 | worst setup or hold slack, 5% derate, slow and fast Liberty | at least 0 ns | 0.69 and 0.204 ns | stock OpenROAD flow | flow |
 
 ## Timing
 
-The sequencer runs on CLK gated by EN, so no clock toggles inside the macro while EN is low. EN passes a two-flop synchroniser, so the times below after EN rises depend on the phase of CLK and are given in its cycles.
+The sequencer runs on CLK gated by EN, so no clock toggles inside the macro while EN is low. In the ready state it stops its own flops' clock through the kit's integrated clock gate, because nothing changes there until PGOOD or EN falls, and both reopen the gate through their asynchronous clears. EN passes a two-flop synchroniser, so the times below after EN rises depend on the phase of CLK and are given in its cycles.
 
 | Event | Time | Source |
 |---|---|---|
@@ -97,7 +98,7 @@ The sequencer runs on CLK gated by EN, so no clock toggles inside the macro whil
 | EN falls to DISCHARGE high, DRIVE_EN and READY low | one gate delay | sequencer RTL, outputs gated by EN |
 | EN falls to VOUT under 0.1 V | under 1 us | wake bench, extracted pair |
 
-VOUT has not quite reached its final value when READY rises. Averaged over the clock period before READY, it is 0.44% low at tt, 1.42% low at slow_cold and 0.31% high at fast_hot (wake bench, extracted pair, CI run of revision d5d9343). Each lies inside the 2% band of the wake-up figure, and the slow_cold one is outside the 1% that the design aims for, because VOUT sags after the regulator's hand-over there and then creeps up with the divider's time constant.
+VOUT has not quite reached its final value when READY rises. Averaged over the clock period before READY, it is 0.44% low at tt, 1.42% low at slow_cold and 0.31% high at fast_hot (wake bench, extracted pair, CI run of revision 0838ba7). Each lies inside the 2% band of the wake-up figure, and the slow_cold one is outside the 1% that the design aims for, because VOUT sags after the regulator's hand-over there and then creeps up with the divider's time constant.
 
 The rising trip of power-good sits at 3.10 V, and the falling trip 121 to 157 mV lower at every corner and crossing of the block testbenches (pgcomp_trip, schematic comparator, and 133, 113 and 152 mV at tt, slow_cold and fast_hot in the model bench). A drop of VOUT under the falling trip while READY is high clears READY, and READY rises again once power-good has held for another 16 clocks. READY is cleared by the level of PGOOD, not by a clock edge, so it also falls if CLK stops while EN is high. The pump then stops, VOUT falls, and PGOOD falls 0.58 to 0.62 us after the clock stops at 100 uA (clock-stop bench, every corner). Once CLK returns and PGOOD is high again, READY rises 17 clocks later (sequencer testbench). Wait for READY before you drive the antenna switch, and treat a falling READY as a lost bias.
 
@@ -135,7 +136,7 @@ These come from `make block BENCH=vdet_trip` at each corner of the block testben
 
 ## Integration
 
-**Supply.** VDD feeds the regulator, the clock drivers and the sequencer. At 100 uA the macro draws about 0.78 mA at tt (1.41 mW, steady bench, CI run of revision d5d9343), and during a wake-up the model's supply current peaks near 2.3 mA for a few hundred nanoseconds while VOUT charges. Decouple VDD close to the macro.
+**Supply.** VDD feeds the regulator, the clock drivers and the sequencer. At 100 uA the macro draws about 0.78 mA at tt (1.41 mW, steady bench, CI run of revision 0838ba7), of which the sequencer draws 0.34 uA with its flops' clock stopped in the ready state (0.47 uA at fast_hot). Its clock runs while EN is high and READY is low, and with its clock running it drew 17.7 uA at fast_hot (steady bench on revision 3d36997, before the clock gate). During a wake-up the model's supply current peaks near 2.3 mA for a few hundred nanoseconds while VOUT charges. Decouple VDD close to the macro.
 
 **VREF.** VREF drives gates only, apart from the start-up tap, which draws about 1 uA while PGOOD is low. VOUT is 2.75 VREF, untrimmed, so any error of VREF appears 2.75 times at VOUT.
 
@@ -147,7 +148,7 @@ READY is valid only while VDD is within its operating range. If EN is high while
 
 **Loading.** VOUT is rated for 0 to 100 uA with 20 pF beside the macro's own 40 pF reservoir.
 
-**Well ties and substrate.** The pump's PMOS n-wells are tied at each stage output and its NMOS switches sit in isolated p-wells over deep n-well, each tied to its stage input. During wake-up the vertical PNPs of the PMOS switches carry up to about 1.24 mA into the substrate with these ties, and 1.31 mA with every n-well on VOUT (parasitic bench, 85 C, CI run of revision d5d9343), so place substrate taps around the macro and keep sensitive receive circuits off its substrate.
+**Well ties and substrate.** The pump's PMOS n-wells are tied at each stage output and its NMOS switches sit in isolated p-wells over deep n-well, each tied to its stage input. During wake-up the vertical PNPs of the PMOS switches carry up to about 1.24 mA into the substrate with these ties, and 1.31 mA with every n-well on VOUT (parasitic bench, 85 C, CI run of revision 0838ba7), so place substrate taps around the macro and keep sensitive receive circuits off its substrate.
 
 ## Model
 
@@ -161,7 +162,7 @@ The RTL is cleared only by an edge of EN, whereas the gates are cleared by its l
 | pump | VOUT is fed by K VPMP behind ROUT into COUT, with no reverse current |
 | divider | VOUT set point VREF x 44/16, divider current VOUT / 1 MOhm |
 | power-good | PGT = VOUT x 17/44 through a first-order filter, against a rising and a falling trip |
-| supply current | bias (start-up amplifier on or off) plus clock drivers plus the pump's VPMP draw, an offset and a gain on its output current |
+| supply current | bias (start-up amplifier on or off) plus clock drivers plus the pump's VPMP draw, an offset and a gain on its output current; the sequencer's own current is left out |
 
 The model bench (`signoff sim signoff/hemp.toml model --corner CORNER`) takes every parameter from block simulations at the same corner: the pump pair clocked by the transistor clock generator at a held VPMP and two loads gives K, ROUT and the supply currents, the output node with the clocks held gives COUT, the comparator with its bias gives the trip points and filter, and the regulator's VPMP step on its pump load gives the delay, slew and time constant, fitted so that the model's pump follows VOUT of that step. It then runs the transistor wake-up and the model, and prints both wake-up times and their difference. Two values are not taken from block runs, and neither bears on the wake-up: the divider's 1 MOhm is its schematic value, and the discharge switch is a 2 kOhm default, so the model's discharge after EN falls is only indicative.
 
@@ -169,21 +170,21 @@ The parameters and the agreement in the CI run named under Results:
 
 | Parameter | tt | slow_cold | fast_hot | Block run |
 |---|---|---|---|---|
-| K, open-circuit gain on VPMP | 2.967 | 2.973 | 2.962 | pump pair at a held VPMP, 10 and 100 uA |
-| ROUT | 1.70 kOhm | 1.95 kOhm | 1.52 kOhm | same |
-| VPMP current at no load, and its gain on the output current | 332 uA, 3.14 | 326 uA, 2.79 | 324 uA, 2.95 | same |
-| clock drivers' VDD current | 147 uA | 128 uA | 181 uA | same |
-| COUT | 61.8 pF | 66.7 pF | 57.2 pF | output node, clocks held, 1 MHz |
-| regulator delay from DRIVE_EN | 106 ns | 27 ns | 29 ns | regulator step on its pump load, fitted |
-| regulator slew | 2.47 V/us | 1.18 V/us | 2.95 V/us | same |
-| regulator time constant | 22 ns | 58 ns | 1.3 ns | same |
-| RMS error of the fit on VOUT | 130 mV | 240 mV | 101 mV | same |
-| rising and falling trip, at VOUT | 3.094 and 2.968 V | 3.030 and 3.025 V | 3.095 and 2.939 V | comparator with its bias |
-| comparator filter time constant | 522 ns | 554 ns | 476 ns | same |
-| bias with the start-up amplifier on and off | 88 and 42 uA | 69 and 28 uA | 110 and 58 uA | same |
-| wake-up, model and transistors | 0.920 and 0.909 us | 1.374 and 1.484 us | 0.715 and 0.744 us | model and wake-up runs |
+| K, open-circuit gain on VPMP | 2.967 | 2.970 | 2.944 | pump pair at a held VPMP, 10 and 100 uA |
+| ROUT | 1.52 kOhm | 2.04 kOhm | 1.45 kOhm | same |
+| VPMP current at no load, and its gain on the output current | 302 uA, 2.81 | 313 uA, 2.85 | 351 uA, 2.82 | same |
+| clock drivers' VDD current | 132 uA | 111 uA | 152 uA | same |
+| COUT | 61.6 pF | 66.5 pF | 56.9 pF | output node, clocks held, 1 MHz |
+| regulator delay from DRIVE_EN | 35 ns | 27 ns | 49 ns | regulator step on its pump load, fitted |
+| regulator slew | 2.00 V/us | 1.18 V/us | 3.14 V/us | same |
+| regulator time constant | 1.0 ns | 58 ns | 1.2 ns | same |
+| RMS error of the fit on VOUT | 162 mV | 236 mV | 94 mV | same |
+| rising and falling trip, at VOUT | 3.100 and 2.967 V | 3.101 and 2.988 V | 3.098 and 2.946 V | comparator with its bias |
+| comparator filter time constant | 539 ns | 593 ns | 480 ns | same |
+| bias with the start-up amplifier on and off | 88 and 41 uA | 69 and 28 uA | 111 and 57 uA | same |
+| wake-up, model and transistors | 0.899 and 0.901 us | 1.394 and 1.556 us | 0.701 and 0.738 us | model and wake-up runs |
 
-The fit trades the regulator's delay against its slew, so the two move together between corners. The fit error is large because the transistors' VOUT lingers near 0.2 V while the pump starts at low VPMP, which a pump with Voc = K VPMP cannot show. The wake-up time, which is the figure compared, agrees within 7.4%.
+The fit trades the regulator's delay against its slew, so the two move together between corners. The fit error is large because the transistors' VOUT lingers near 0.2 V while the pump starts at low VPMP, which a pump with Voc = K VPMP cannot show. The wake-up time, which is the figure compared, agrees within 10.4%.
 
 ![Model against transistors](plot_model.png)
 
@@ -199,7 +200,7 @@ Records made with the model, too long for CI, are in Model records: wake-up time
 
 ![Efficiency against VDD at ff and 85 C](plot_supply.png)
 
-The efficiency curve against VDD is drawn at ff and 85 C, with VDD brought to each point from below and from above so that the supply detector starts in a defined state (steady bench at each point, `make plots` on the circuits of revision d5d9343, extracted pair). The efficiency falls from 22.96% at 1.80 V to 20.26% at 1.98 V, because the gate-clock charge and the regulator's drop grow with VDD. It shows no step at the detector's trips, because nothing uses HIGH in this revision.
+The efficiency curve against VDD is drawn at ff and 85 C, with VDD brought to each point from below and from above so that the supply detector starts in a defined state (steady bench at each point, `make plots` on the circuits of revision d5d9343, extracted pair). That bench did not yet hold the sequencer's gates, which with their clock gated lower the efficiency at 1.98 V by 0.02 points (20.25% against 20.23% at fast_hot in the CI runs of revisions d5d9343 and 0838ba7). The efficiency falls from 22.96% at 1.80 V to 20.26% at 1.98 V, because the gate-clock charge and the regulator's drop grow with VDD. It shows no step at the detector's trips, because nothing uses HIGH in this revision.
 
 ![Unit-cell pair](cp_pair.png)
 
