@@ -20,7 +20,7 @@ xload vout hemp_load
 * sequencer's gates, on VDD and CLKSEQ as in silicon, so that their current counts
 * The held output cells above drive the macro, and the gates' own outputs go to
 * their wire loads. Their EN input rises 2 ns into the run, which clears the
-* flops, and they reach their ready state about 0.5 us later.
+* flops, and they reach their ready state long before the window.
 .include ../spice/hemp_seq_gates.spice
 ven_gates en_gates_in 0 pwl(0 0 2n 0 2.1n {vdd})
 xen_gates_buffer en_gates_in 0 0 vbench vbench en_gates sky130_fd_sc_hd__buf_2
@@ -31,7 +31,7 @@ cw_gates_drive_en gates_drive_en 0 15f
 cw_gates_ready gates_ready 0 20f
 
 * The figures are read over the last 20 clock periods, once VOUT has settled
-* from its starting point. Limit the step to 100 ps, because ripple and supply
+* from its starting point. Limit the step to 50 ps, because ripple and supply
 * charge are read edge by edge and ngspice's own steps of up to 2 ns between
 * the clock edges put the ripple 1.2 mV high at tt.
 .control
