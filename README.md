@@ -81,7 +81,7 @@ Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capaci
 
 The undershoot is read on VOUT averaged over each clock period, as the specification's measurement rule asks, and the loadstep bench prints the raw dip, ripple included, beside it. The parasitic bench runs at 85 C at every corner's process and supply. The well parasitics move the settled output by under 0.5 mV, but the vertical PNPs carry up to 1.3 mA into the substrate during wake-up. VOUT's error as READY rises is read on VOUT averaged over the clock period before READY, against the final value of the wake-up measurement. The rows marked as own rows are the project's, in `signoff/hemp.toml`, beside the specification's.
 
-Efficiency meets its row at fast_hot, at 20.23% with the sequencer's gates counted, about a quarter of a point above it. The project holds it at 20.5% there in a row of its own, because the steady deck's step limit alone moves the figure by about 0.16 points, and that row is still missed and on the pending list. With the schematic pair the efficiency at fast_hot was 22.6%, and the wiring of the drawn pair, mostly the MIM bottom plates of the flying clocks, costs about 145 uA of supply current. Cutting the gate-clock drivers to a quarter of their first width (sized for their 0.5 pF load) and the flying drivers' middle stages to half took it from 19.41% to 20.25%, with the sequencer left out. Counted, the sequencer's flops and clock tree drew 17.7 uA at 50 MHz in the ready state and took it to 19.82% (revision 3d36997), so the sequencer now stops its flops' clock there through the kit's integrated clock gate, and draws 0.47 uA (Design failures, Integration). The reverse charge through the PMOS switches that the slower gate clocks allow stays under 0.25% of the forward charge at every corner (`make switches`). A flying equaliser, enabled by the supply detector only above 1.86 V and with READY, gave 21.38% in the macro, but VOUT jumped 14 to 24 mV each time it switched on or off, against the 10 mV allowed, and its 316 transistors made every macro bench about three times slower at every corner, so it was taken out again (Design failures, Layout of the cell pair).
+Efficiency meets its row at fast_hot, at 20.23% with the sequencer's gates counted, about a quarter of a point above it. The project holds it at 20.5% there in a row of its own, because the steady deck's step limit alone moves the figure by about 0.16 points, and that row is still missed and on the pending list. With the schematic pair the efficiency at fast_hot was 22.6%, and the wiring of the drawn pair, mostly the MIM bottom plates of the flying clocks, costs about 145 uA of supply current. Cutting the gate-clock drivers to a quarter of their first width (sized for their 0.5 pF load) and the flying drivers' middle stages to half took it from 19.41% to 20.25%, with the sequencer left out. Counted, the sequencer's flops and clock tree drew 17.7 uA at 50 MHz in the ready state and took it to 19.82% (steady bench on revision 3d36997, extracted pair), so the sequencer now stops its flops' clock there through the kit's integrated clock gate, and draws 0.47 uA (Design failures, Integration). The reverse charge through the PMOS switches that the slower gate clocks allow stays under 0.25% of the forward charge at every corner (`make switches`). A flying equaliser, enabled by the supply detector only above 1.86 V and with READY, gave 21.38% in the macro, but VOUT jumped 14 to 24 mV each time it switched on or off, against the 10 mV allowed, and its 316 transistors made every macro bench about three times slower at every corner, so it was taken out again (Design failures, Layout of the cell pair).
 
 The model row compares the real-number model's wake-up with the transistors' at each corner, both made by the model bench in one run, with the model's parameters taken from block runs at that corner (Datasheet, Model). The sequencer's rows come from Icarus runs on the RTL, and the flow rows from one run of the stock OpenROAD flow, so none of them has a corner.
 

@@ -136,7 +136,7 @@ These come from `make block BENCH=vdet_trip` at each corner of the block testben
 
 ## Integration
 
-**Supply.** VDD feeds the regulator, the clock drivers and the sequencer. At 100 uA the macro draws about 0.78 mA at tt (1.41 mW, steady bench, CI run of revision 0838ba7), of which the sequencer draws 0.34 uA with its flops' clock stopped in the ready state (0.47 uA at fast_hot). Its clock runs while EN is high and READY is low, and with its clock running it drew 17.7 uA at fast_hot (steady bench on revision 3d36997, before the clock gate). During a wake-up the model's supply current peaks near 2.3 mA for a few hundred nanoseconds while VOUT charges. Decouple VDD close to the macro.
+**Supply.** VDD feeds the regulator, the clock drivers and the sequencer. At 100 uA the macro draws about 0.78 mA at tt (1.41 mW, steady bench, CI run of revision 0838ba7), of which the sequencer draws 0.34 uA with its flops' clock stopped in the ready state (0.47 uA at fast_hot). Its clock runs while EN is high and READY is low, and with its clock running it drew 17.7 uA at fast_hot (steady bench on revision 3d36997, extracted pair, before the clock gate). During a wake-up the model's supply current peaks near 2.3 mA for a few hundred nanoseconds while VOUT charges. Decouple VDD close to the macro.
 
 **VREF.** VREF drives gates only, apart from the start-up tap, which draws about 1 uA while PGOOD is low. VOUT is 2.75 VREF, untrimmed, so any error of VREF appears 2.75 times at VOUT.
 

@@ -156,7 +156,7 @@ It was not adopted, for two reasons:
 
 **READY held with the clock lost.** With EN high and CLK stopped at 3 us (100 uA, tt), the pump stopped, VOUT fell to 0 V and PGOOD fell at 3.5 us, but READY stayed high to the end of the run, because the sequencer left its ready state only on a clock edge. READY now also needs a flag that the level of PGOOD (or of EN) clears without a clock and that is set only as the count enters the ready state. With CLK stopped during regulation READY falls 0.31 to 0.45 ns after PGOOD over the corners (clock-stop bench, extracted pair, CI run of revision 03ed97e).
 
-**Sequencer's clock left out of the efficiency.** The steady bench held the sequencer's outputs through its output cells and left its gates out, so no efficiency or supply figure counted the sequencer's own current. With the flow's gate netlist added on VDD and clocked by CLKSEQ (revision 3d36997), its twelve flip-flops and its clock tree drew 17.7 uA at fast_hot in the ready state, where nothing changes, and the efficiency fell from 20.25% to 19.82%, under its 20% row (steady bench at fast_hot, extracted pair). The sequencer now stops its flops' clock in the ready state through the kit's integrated clock gate, which the asynchronous clears of PGOOD and EN reopen (revision c1428c6). The gates then draw 0.47 uA there and the efficiency is 20.23% at fast_hot (same bench). The gates cost the steady deck about four times its CPU time (388 s without them and 1642 s with them at fast_hot, one run each on this machine, for the same 53,900 time points), because ngspice evaluates their 674 transistors at every step (for 0.6 us of the deck the matrix load took 301 s with them and 74 s without, for the same number of iterations).
+**Sequencer's clock left out of the efficiency.** The steady bench held the sequencer's outputs through its output cells and left its gates out, so no efficiency or supply figure counted the sequencer's own current. With the flow's gate netlist added on VDD and clocked by CLKSEQ (revision 3d36997), its twelve flip-flops and its clock tree drew 17.7 uA at fast_hot in the ready state, where nothing changes, and the efficiency fell from 20.25% to 19.82%, under its 20% row (steady bench at fast_hot, extracted pair). The sequencer now stops its flops' clock in the ready state through the kit's integrated clock gate, which the asynchronous clears of PGOOD and EN reopen (revision c1428c6). A first clock gate, a latch and an AND written in the RTL, went through the stock flow only and was never committed: clock-tree synthesis balanced the ungated latch against the gated flops and put five clkbuf_8 on the free-running root, more clock load than the gate saved. The kit's cell holds its latch inside, so the root drives that one cell alone. The gates then draw 0.47 uA there and the efficiency is 20.23% at fast_hot (same bench). The gates cost the steady deck about four times its CPU time (388 s without them and 1642 s with them at fast_hot, one run each on this machine, for the same 53,900 time points), because ngspice evaluates their 674 transistors at every step (for 0.6 us of the deck the matrix load took 301 s with them and 74 s without, for the same number of iterations).
 
 ## Benches started at their operating point
 
