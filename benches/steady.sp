@@ -17,18 +17,14 @@ xdut vdd 0 clk en vref vout fb fb pgood discharge drive_en ready clkseq hemp_ana
 xsequencer vdd power_on clkseq en pgood discharge drive_en ready hemp_sequencer
 xload vout hemp_load
 
-* sequencer's gates, on VDD and CLKSEQ as in silicon, so that their current counts
-* The held output cells above drive the macro, and the gates' own outputs go to
-* their wire loads. Their EN input rises 2 ns into the run, which clears the
-* flops, and they reach their ready state long before the window.
-.include ../spice/hemp_seq_gates.spice
-ven_gates en_gates_in 0 pwl(0 0 2n 0 2.1n {vdd})
-xen_gates_buffer en_gates_in 0 0 vbench vbench en_gates sky130_fd_sc_hd__buf_2
-vsequencer vdd vdd_sequencer 0
-xgates vdd_sequencer 0 clkseq en_gates pgood gates_discharge gates_drive_en gates_ready hemp_seq_gates
-cw_gates_discharge gates_discharge 0 15f
-cw_gates_drive_en gates_drive_en 0 15f
-cw_gates_ready gates_ready 0 20f
+* The sequencer's gates run in a deck of their own, steady_gates.sp, on the
+* CLKSEQ and PGOOD that this deck records, because their 674 transistors made
+* this deck take four times its CPU time. Their first cells, the kit clock gate
+* on CLKSEQ and the input buffer on PGOOD, load those nets here as in silicon.
+* They sit on the bench supply, so that their current is counted once, in the
+* gates' deck.
+xclkseq_load clkseq 0 0 0 vbench vbench clkseq_load_out sky130_fd_sc_hd__dlclkp_1
+xpgood_load pgood 0 0 vbench vbench pgood_load_out sky130_fd_sc_hd__clkdlybuf4s15_1
 
 * The figures are read over the last 20 clock periods, once VOUT has settled
 * from its starting point. Limit the step to 50 ps, because ripple and supply
@@ -38,11 +34,10 @@ cw_gates_ready gates_ready 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) i(vdd) @b.xload.bload[i] i(vsequencer) v(gates_ready)
+save v(vout) i(vdd) @b.xload.bload[i] v(clkseq) v(pgood)
 tran 2n 2.6u 0 50p
 let ivdd = -i(vdd)
 let iload = @b.xload.bload[i]
-let isequencer = i(vsequencer)
 
-wrdata steady.txt v(vout) ivdd iload isequencer v(gates_ready)
+wrdata steady.txt v(vout) ivdd iload v(clkseq) v(pgood)
 .endc
