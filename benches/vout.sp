@@ -5,7 +5,7 @@ HEMP settled output at no load and at 100 uA
 
 * defaults for runs by hand
 .param vdd=1.8 vref=1.2
-.param t_step=2.2u iload_a=100u iload_b=0
+.param t_step=1.8u iload_a=100u iload_b=0
 
 xdut vdd 0 clk en vref vout fb fb pgood discharge drive_en ready clkseq hemp_analog
 xsequencer vdd power_on clkseq en pgood discharge drive_en ready hemp_sequencer
@@ -13,14 +13,16 @@ xload vout hemp_load
 
 * Each figure is the mean of the last 10 clock periods before the step and
 * before the end of the run, once VOUT has settled from its starting point
-* and from the step. Limit the step to 100 ps, because with ngspice's own
-* steps the means wandered by up to 3 mV from one set of periods to the next.
+* and from the step. At 100 uA VOUT settles in 1.2 to 1.6 us, and at no load
+* it takes about 2.2 us after the step. Limit the step to 100 ps, because with
+* ngspice's own steps the means wandered by up to 6 mV from one set of periods
+* to the next.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) @b.xload.bload[i]
-tran 2n 4.45u 0 100p
+tran 2n 4.05u 0 100p
 let iload = @b.xload.bload[i]
 
 wrdata vout.txt v(vout) iload
