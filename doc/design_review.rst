@@ -404,7 +404,7 @@ fault, the fix taken into the design and the run that covers it. No requirement 
      - The steady bench left out the sequencer's gates. Counted, their clock draws 17.7 uA and
        the efficiency at fast_hot falls to 19.82%.
      - minor
-     - Flops' clock gated off in the ready state: 0.47 uA, 20.23%.
+     - Flops' clock gated off in the ready state: 0.44 uA, 20.24%.
      - steady bench with the gates
    * - R44
      - The datasheet claimed known RTL outputs after power-up with EN low and no edge, and a

@@ -45,7 +45,7 @@ The datasheet (Datasheet, in `doc/`) is the user guide: ports, operating conditi
 
 ## Results
 
-Every figure in the first table comes from one `signoff run signoff/hemp.toml`, run by `.ci/run` on a clean clone of revision 0838ba7. The two pump cells are simulated as extracted from the drawn pair (`cp_pair`, Magic extraction with wiring capacitance), and the other blocks as their schematics with estimated wire loads. The whole macro runs at transistor level with the well parasitics in place. The wake, clock-stop and model benches co-simulate the sequencer, and the benches that start at their operating point hold its outputs at their pump-state levels (Simulation time, below). The steady bench also holds the sequencer's gate netlist from the flow on VDD and CLKSEQ, so the efficiency and supply power count its current. The last column names the bench of `signoff/hemp.toml` that made each figure, and `signoff/pending` lists every open item.
+Every figure in the first table comes from one `signoff run signoff/hemp.toml`, run by `.ci/run` on a clean clone of revision 5e7ae90. The two pump cells are simulated as extracted from the drawn pair (`cp_pair`, Magic extraction with wiring capacitance), and the other blocks as their schematics with estimated wire loads. The whole macro runs at transistor level with the well parasitics in place. The wake, clock-stop and model benches co-simulate the sequencer, and the benches that start at their operating point hold its outputs at their pump-state levels (Simulation time, below). The steady bench also runs the sequencer's gate netlist from the flow on VDD, in a deck of its own on a replay of the macro's CLKSEQ and PGOOD, so the efficiency and supply power count its current. The last column names the bench of `signoff/hemp.toml` that made each figure, and `signoff/pending` lists every open item.
 
 Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low).
 
@@ -57,12 +57,12 @@ Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capaci
 | VOUT's error from its final value as READY rises | (printed, goal within 1%) | -0.44% | -1.42% | +0.31% | wake |
 | PGOOD falling to READY falling, CLK stopped during regulation | at most 100 ns (own row) | 0.38 ns | 0.68 ns | 0.26 ns | clockstop |
 | VOUT at no load, 10 mismatch samples | 3.201 to 3.399 V | 3.291 to 3.305 V | 3.285 to 3.299 V | 3.298 to 3.311 V | vout |
-| VOUT at 100 uA, 10 mismatch samples | 3.201 to 3.399 V | 3.289 to 3.303 V | 3.281 to 3.294 V | 3.296 to 3.310 V | vout |
-| VOUT at 100 uA at ff, 1.62 V, 85 C (a crossing) | 3.201 to 3.399 V | | | 3.294 V | vout |
+| VOUT at 100 uA, 10 mismatch samples | 3.201 to 3.399 V | 3.289 to 3.302 V | 3.278 to 3.290 V | 3.296 to 3.310 V | vout |
+| VOUT at 100 uA at ff, 1.62 V, 85 C (a crossing) | 3.201 to 3.399 V | | | 3.293 V | vout |
 | ripple at 100 uA | at most 50 mV (stretch 20 mV) | 2.3 mV | 3.9 mV | 2.7 mV | steady |
-| efficiency at 100 uA, the sequencer's gates counted | at least 20% (stretch 30%) | 23.46% | 26.49% | 20.23% | steady |
-| efficiency at 100 uA at fast_hot, with margin | at least 20.5% (own row) | | | **20.23%, missed** | steady |
-| the sequencer's supply current in the ready state, clock gated | (printed) | 0.34 uA | 0.29 uA | 0.47 uA | steady |
+| efficiency at 100 uA, the sequencer's gates counted | at least 20% (stretch 30%) | 23.46% | 26.49% | 20.24% | steady |
+| efficiency at 100 uA at fast_hot, with margin | at least 20.5% (own row) | | | **20.24%, missed** | steady |
+| the sequencer's supply current in the ready state, clock gated | (printed) | 0.34 uA | 0.30 uA | 0.44 uA | steady |
 | supply power at 100 uA | at most 1.8 mW at tt | 1.41 mW | | | steady |
 | undershoot, 10 to 100 uA step, clock-period average | at most 120 mV | 86 mV | 116 mV | 77 mV | loadstep |
 | raw dip of VOUT on the same step | (printed) | 87 mV | 118 mV | 79 mV | loadstep |
@@ -81,7 +81,7 @@ Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capaci
 
 The undershoot is read on VOUT averaged over each clock period, as the specification's measurement rule asks, and the loadstep bench prints the raw dip, ripple included, beside it. The parasitic bench runs at 85 C at every corner's process and supply. The well parasitics move the settled output by under 0.5 mV, but the vertical PNPs carry up to 1.3 mA into the substrate during wake-up. VOUT's error as READY rises is read on VOUT averaged over the clock period before READY, against the final value of the wake-up measurement. The rows marked as own rows are the project's, in `signoff/hemp.toml`, beside the specification's.
 
-Efficiency meets its row at fast_hot, at 20.23% with the sequencer's gates counted, about a quarter of a point above it. The project holds it at 20.5% there in a row of its own, because the steady deck's step limit alone moves the figure by about 0.16 points, and that row is still missed and on the pending list. With the schematic pair the efficiency at fast_hot was 22.6%, and the wiring of the drawn pair, mostly the MIM bottom plates of the flying clocks, costs about 145 uA of supply current. Cutting the gate-clock drivers to a quarter of their first width (sized for their 0.5 pF load) and the flying drivers' middle stages to half took it from 19.41% to 20.25%, with the sequencer left out. Counted, the sequencer's flops and clock tree drew 17.7 uA at 50 MHz in the ready state and took it to 19.82% (steady bench on revision 3d36997, extracted pair), so the sequencer now stops its flops' clock there through the kit's integrated clock gate, and draws 0.47 uA (Design failures, Integration). The reverse charge through the PMOS switches that the slower gate clocks allow stays under 0.25% of the forward charge at every corner (`make switches`). A flying equaliser, enabled by the supply detector only above 1.86 V and with READY, gave 21.38% in the macro, but VOUT jumped 14 to 24 mV each time it switched on or off, against the 10 mV allowed, and its 316 transistors made every macro bench about three times slower at every corner, so it was taken out again (Design failures, Layout of the cell pair).
+Efficiency meets its row at fast_hot, at 20.24% with the sequencer's gates counted, about a quarter of a point above it. The project holds it at 20.5% there in a row of its own, because the steady deck's step limit alone moves the figure by about 0.16 points, and that row is still missed and on the pending list. With the schematic pair the efficiency at fast_hot was 22.6%, and the wiring of the drawn pair, mostly the MIM bottom plates of the flying clocks, costs about 145 uA of supply current. Cutting the gate-clock drivers to a quarter of their first width (sized for their 0.5 pF load) and the flying drivers' middle stages to half took it from 19.41% to 20.25%, with the sequencer left out. Counted, the sequencer's flops and clock tree drew 17.7 uA at 50 MHz in the ready state and took it to 19.82% (steady bench on revision 3d36997, extracted pair), so the sequencer now stops its flops' clock there through the kit's integrated clock gate, and draws 0.44 uA (Design failures, Integration). The reverse charge through the PMOS switches that the slower gate clocks allow stays under 0.25% of the forward charge at every corner (`make switches`). A flying equaliser, enabled by the supply detector only above 1.86 V and with READY, gave 21.38% in the macro, but VOUT jumped 14 to 24 mV each time it switched on or off, against the 10 mV allowed, and its 316 transistors made every macro bench about three times slower at every corner, so it was taken out again (Design failures, Layout of the cell pair).
 
 The model row compares the real-number model's wake-up with the transistors' at each corner, both made by the model bench in one run, with the model's parameters taken from block runs at that corner (Datasheet, Model). The sequencer's rows come from Icarus runs on the RTL, and the flow rows from one run of the stock OpenROAD flow, so none of them has a corner.
 
@@ -103,7 +103,7 @@ The following figures come from other runs, each named. The mismatch runs, the i
 | Z_VPMP peak up to 1 MHz at 10 and 100 uA | 54 and 58 Ohm | 66 and 80 Ohm | 44 and 44 Ohm | `make block BENCH=ldo_stab`, schematic |
 | inner loop margin, clocks held, 210 and 520 uA drawn | 56, 57, 69 deg | 61, 63, 75 deg | 53, 53, 64 deg | `make block BENCH=ldo_inner`, schematic |
 | charge through the PMOS switches per period, forward and reverse | 4.40 and 0.0016 pC | 4.39 and 0.0000 pC | 4.41 and 0.0106 pC | `make switches` on revision 72ed122, schematic pump and clock generator at a fixed VPMP; the reverse charge is at most 0.24% of the forward charge at all eight corners of the block testbenches |
-| efficiency at 100 uA at ff and 85 C against VDD, brought up from 1.72 V and down from 1.98 V | | | 22.96% at 1.80 V, 22.01% at 1.86 V, 21.40% at 1.90 V, 20.26% at 1.98 V, no step at the detector's trips | `make plots ARGS="--only supply"` on the circuits of revision d5d9343, extracted pair, before the steady bench held the sequencer's gates (Datasheet, Curves) |
+| efficiency at 100 uA at ff and 85 C against VDD, brought up from 1.72 V and down from 1.98 V | | | 22.96% at 1.80 V, 22.01% at 1.86 V, 21.40% at 1.90 V, 20.26% at 1.98 V, no step at the detector's trips | `make plots ARGS="--only supply"` on the circuits of revision d5d9343, extracted pair, before the steady bench counted the sequencer's gates (Datasheet, Curves) |
 | wake-up at slow_cold, 10 mismatch samples | | 1.49 us mean, 0.086 us sigma, 1.59 us worst | | `make mismatch`, extracted pair |
 | VOUT at tt, 30 mismatch samples, no load and 100 uA | 3.311 and 3.299 V mean, 12 and 13 mV sigma | | | `make mismatch`, extracted pair |
 
@@ -145,33 +145,33 @@ CI (`.ci/run`) installs what it needs and runs `make test`. The crossings and mi
 
 ## Simulation time
 
-The whole of `.ci/run` on a clean clone of revision 0838ba7 took 7187 s (119.8 minutes) of wall time on this machine's 8 cores, with nothing else running apart from one 68 s block run outside CI. That is just inside the 120-minute limit and far over the 45 minutes that the project holds, and this is an open item. Its processes used 48181 s of user CPU time. The spec group of `signoff/hemp.toml` took 5948 s and its three planted faults 1204 s, which run after it. `signoff/cellpair.toml` (DRC, LVS, extraction, three wake runs and its planted fault) runs beside the macro's sign-off from the start (`make signoff`), so it adds no wall time of its own.
+The whole of `.ci/run` on a clean clone of revision 5e7ae90 took 6648 s (110.8 minutes) of wall time on this machine's 8 cores, with nothing else running apart from one steady run at slow_cold outside CI for its first 6 minutes (283 CPU seconds). That is inside the 120-minute limit and far over the 45 minutes that the project holds, and this is an open item. Its processes used 44588 s of user CPU time. The spec group of `signoff/hemp.toml` took 5501 s and its three planted faults 1103 s, which run after it with two cores each. `signoff/cellpair.toml` (DRC, LVS, extraction, three wake runs and its planted fault) runs beside the macro's sign-off from the start (`make signoff`), so it adds no wall time of its own.
 
-In this run every bench took about twice the CPU time of the previous CI run (revision d5d9343, 52 minutes), whose circuits are the same apart from the steady deck and the sequencer: the vout bench's 31 runs took 17898 CPU seconds against 7499, and the wake bench's three 2500 against 1067. The steady bench now holds the sequencer's gates, whose 674 transistors make that deck take about four times its former CPU time (1642 s with them and 388 s without, at fast_hot, one run each outside CI, the same 53,900 time points), so its three runs took 6057 CPU seconds. By that run's bench times, the steady deck's added CPU time would lengthen CI there by about 4 minutes, an estimate that no run has checked.
+This machine ran about as slowly as in the CI run of revision 0838ba7 (119.8 minutes), whose wake runs took 808 to 854 CPU seconds against 702 to 762 here, and about twice as slowly as in the 52-minute run of revision d5d9343 (1067 CPU seconds for the three wake runs). Since then the sequencer's gates run in a deck of their own after the steady deck's macro, which cut the three steady runs from 6057 to 2434 CPU seconds, and the vout deck steps its load at 1.8 us and ends at 4.05 us. The stab runs, which start late and run beside the model and parasitic benches' own parallel decks, set the end of the spec group.
 
 The table gives the ngspice runs of that CI run, bench by bench. The CPU time of each run was read from `/proc` every 2 s while it ran, so each figure is within 2 s, and the wall time is the time over which the run was seen. Wall time exceeds CPU time where more runs than cores were running. The model bench's figures include its seven block runs at each corner and its transistor wake-up, and the parasitic bench runs two decks at each corner. The Icarus benches, the stock flow and the extractions of the fault copies are not in the table.
 
 | Bench | Runs | Simulated per run | CPU per run | Wall per run | CPU in all |
 |---|---|---|---|---|---|
-| vout (10 mismatch samples at three corners and one crossing) | 31 | 4.45 us | 453 to 659 s | 473 to 1001 s | 17898 s |
-| steady, with the sequencer's gates | 3 | 2.6 us | 2011 to 2024 s | 2282 to 2302 s | 6057 s |
-| stab | 3 | 9.02 us | 1563 to 1654 s | 1860 to 1892 s | 4793 s |
-| parasitic (two decks a corner, two macros a deck) | 6 | 2.72 us | 759 to 802 s | 855 to 988 s | 4649 s |
-| model (block runs and transistor wake-up) | 24 | up to 4.35 us | up to 639 s | up to 751 s | 3162 s |
-| wake | 3 | 4.35 us | 808 to 854 s | 1108 to 1148 s | 2500 s |
-| loadstep | 3 | 7.22 us | 732 to 795 s | 732 to 798 s | 2302 s |
-| clockstop | 3 | 3.6 us | 412 to 436 s | 469 to 505 s | 1282 s |
-| shutdown | 3 | 1 us | 82 to 96 s | 80 to 97 s | 259 s |
-| wake, in the two circuit fault runs | 4 | 4.35 us | 530 to 664 s | 532 to 666 s | 2420 s |
-| wake, in `signoff/cellpair.toml` | 3 | 4.35 us | 800 to 849 s | 1092 to 1171 s | 2496 s |
+| vout (10 mismatch samples at three corners and one crossing) | 31 | 4.05 us | 427 to 558 s | 426 to 837 s | 15721 s |
+| stab | 3 | 9.02 us | 1784 to 1912 s | 2310 to 2488 s | 5577 s |
+| parasitic (two decks a corner, two macros a deck) | 6 | 2.72 us | 840 to 912 s | 1006 to 1257 s | 5287 s |
+| model (block runs and transistor wake-up) | 24 | up to 4.35 us | up to 837 s | up to 1185 s | 4163 s |
+| loadstep | 3 | 7.22 us | 831 to 985 s | 855 to 1173 s | 2738 s |
+| steady, the macro's deck and then the sequencer's gates | 3 and 3 | 2.6 us each | 523 to 574 s and 235 to 289 s | 525 to 576 s and 235 to 292 s | 1653 and 781 s |
+| wake | 3 | 4.35 us | 702 to 762 s | 962 to 1037 s | 2195 s |
+| clockstop | 3 | 3.6 us | 418 to 490 s | 457 to 572 s | 1347 s |
+| shutdown | 3 | 1 us | 90 to 105 s | 88 to 105 s | 289 s |
+| wake, in the two circuit fault runs | 4 | 4.35 us | 459 to 622 s | 460 to 625 s | 2199 s |
+| wake, in `signoff/cellpair.toml` | 3 | 4.35 us | 721 to 766 s | 1002 to 1053 s | 2221 s |
 
 ### What keeps the runs short
 
-The vout, steady, loadstep and stab benches start near their operating point and read windows that their scripts check for settling. They include `benches/running.spice`, which holds VOUT at its nominal value and PGOOD low in the operating point only. The start-up amplifier then sets VPMP near its value at 100 uA, and the main amplifier's output, the slowest node of the loop, follows from the devices of the corner. EN is high from the start, and the sequencer's outputs are held at their levels in the pump state (DISCHARGE low, DRIVE_EN and READY high) through its output cells. A co-simulated sequencer would cost four times the time points, because its analog-to-digital bridge keeps ngspice's step near 50 ps through every clock period. The steady bench also holds the flow's gate netlist of the sequencer on VDD and CLKSEQ, so that its current counts. Its EN input rises 2 ns into the run, which clears the flops, and the script checks that the gates hold their ready state across the window. With their 674 transistors the deck takes about four times the CPU time that it takes without them. Where a figure needs short steps, the deck limits them itself: 100 ps for vout and loadstep and 50 ps for steady and stab. The comparisons behind these choices are in Design failures, Benches started at their operating point.
+The vout, steady, loadstep and stab benches start near their operating point and read windows that their scripts check for settling. They include `benches/running.spice`, which holds VOUT at its nominal value and PGOOD low in the operating point only. The start-up amplifier then sets VPMP near its value at 100 uA, and the main amplifier's output, the slowest node of the loop, follows from the devices of the corner. EN is high from the start, and the sequencer's outputs are held at their levels in the pump state (DISCHARGE low, DRIVE_EN and READY high) through its output cells. A co-simulated sequencer would cost four times the time points, because its analog-to-digital bridge keeps ngspice's step near 50 ps through every clock period. The steady bench then runs the flow's gate netlist of the sequencer on VDD, on piecewise-linear copies of the CLKSEQ and PGOOD that the macro's deck recorded (within 2 mV), and adds its supply current to the macro's over the same window. In the macro's deck the kit clock gate and input buffer that take CLKSEQ and PGOOD into the gates load those nets, on the bench supply. The gates' EN input rises 2 ns into the run, which clears the flops, and the script checks that the gates hold their ready state across the window. With their 674 transistors in the macro's deck it took about four times its CPU time; in a deck of their own with ngspice's own steps they add about half the macro deck's CPU time (235 to 289 s against 523 to 574 s in the CI run of revision 5e7ae90). Where a figure needs short steps, the deck limits them itself: 100 ps for vout and loadstep and 50 ps for steady and stab. The comparisons behind these choices are in Design failures, Benches started at their operating point.
 
 | Bench | Window | Fails when |
 |---|---|---|
-| vout | last 10 clock periods before the step to no load (2.2 us) and before the end (4.45 us) | the mean has moved more than 3 mV from the 10 periods before |
+| vout | last 10 clock periods before the step to no load (1.8 us) and before the end (4.05 us) | the mean has moved more than 3 mV from the 10 periods before |
 | steady | last 20 clock periods before the end (2.6 us) | the halves of the window differ by more than 1 mV |
 | loadstep | 10 clock periods before the step (2.2 us), then 5 us after it | the mean before the step has moved more than 1 mV, or VOUT leaves 1% in the last 1 us |
 | stab | 2.5 us at 100 uA from 2.0 us, step at 4.5 us, 2.5 us at no load from 6.5 us | VOUT drifts more than 5 mV under the tones across a window |

@@ -45,7 +45,7 @@ The corners behind every figure are tt (typical devices, 1.8 V, 27 C), slow_cold
 
 ## Results
 
-The figures below come from `signoff run signoff/hemp.toml`, run by `.ci/run` on a clean clone of revision 0838ba7. The source column says what was simulated. "Extracted pair" means the whole macro at transistor level with the unit-cell pair extracted from its layout (Magic, wiring capacitance), the other blocks as their schematics with estimated wire loads and the well parasitics in place. The sequencer is co-simulated in Icarus in the wake-up, clock-stop and model benches, and held in its pump state in the benches that start at their operating point. The steady bench also holds the sequencer's gate netlist from the flow on VDD and CLKSEQ, so the efficiency and supply power count its current. Bold marks a missed row.
+The figures below come from `signoff run signoff/hemp.toml`, run by `.ci/run` on a clean clone of revision 5e7ae90. The source column says what was simulated. "Extracted pair" means the whole macro at transistor level with the unit-cell pair extracted from its layout (Magic, wiring capacitance), the other blocks as their schematics with estimated wire loads and the well parasitics in place. The sequencer is co-simulated in Icarus in the wake-up, clock-stop and model benches, and held in its pump state in the benches that start at their operating point. The steady bench also runs the sequencer's gate netlist from the flow on VDD, in a deck of its own on a replay of the macro's CLKSEQ and PGOOD, so the efficiency and supply power count its current. Bold marks a missed row.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -55,11 +55,11 @@ The figures below come from `signoff run signoff/hemp.toml`, run by `.ci/run` on
 | VOUT's error from its final value as READY rises | printed, goal within 1% | -0.44% | -1.42% | +0.31% | extracted pair | wake |
 | PGOOD falling to READY falling, CLK stopped | at most 100 ns | 0.38 ns | 0.68 ns | 0.26 ns | extracted pair | clockstop |
 | VOUT at no load, 10 mismatch samples | 3.201 to 3.399 V | 3.291 to 3.305 V | 3.285 to 3.299 V | 3.298 to 3.311 V | extracted pair | vout |
-| VOUT at 100 uA, 10 mismatch samples | 3.201 to 3.399 V | 3.289 to 3.303 V | 3.281 to 3.294 V | 3.296 to 3.310 V | extracted pair | vout |
-| VOUT at 100 uA at ff, 1.62 V, 85 C | 3.201 to 3.399 V | | | 3.294 V | extracted pair | vout |
+| VOUT at 100 uA, 10 mismatch samples | 3.201 to 3.399 V | 3.289 to 3.302 V | 3.278 to 3.290 V | 3.296 to 3.310 V | extracted pair | vout |
+| VOUT at 100 uA at ff, 1.62 V, 85 C | 3.201 to 3.399 V | | | 3.293 V | extracted pair | vout |
 | ripple at 100 uA, peak to peak | at most 50 mV | 2.3 mV | 3.9 mV | 2.7 mV | extracted pair | steady |
-| efficiency at 100 uA, the sequencer's gates counted | at least 20% | 23.46% | 26.49% | 20.23% | extracted pair, sequencer from the flow's netlist | steady |
-| the sequencer's supply current in the ready state | printed | 0.34 uA | 0.29 uA | 0.47 uA | sequencer from the flow's netlist | steady |
+| efficiency at 100 uA, the sequencer's gates counted | at least 20% | 23.46% | 26.49% | 20.24% | extracted pair, sequencer from the flow's netlist | steady |
+| the sequencer's supply current in the ready state | printed | 0.34 uA | 0.30 uA | 0.44 uA | sequencer from the flow's netlist | steady |
 | supply power at 100 uA | at most 1.8 mW at tt | 1.41 mW | | | extracted pair | steady |
 | undershoot on a 10 to 100 uA step | at most 120 mV | 86 mV | 116 mV | 77 mV | extracted pair | loadstep |
 | settling to 1% after the step | at most 2 us | 0.52 us | 0.76 us | 0.40 us | extracted pair | loadstep |
@@ -98,7 +98,7 @@ The sequencer runs on CLK gated by EN, so no clock toggles inside the macro whil
 | EN falls to DISCHARGE high, DRIVE_EN and READY low | one gate delay | sequencer RTL, outputs gated by EN |
 | EN falls to VOUT under 0.1 V | under 1 us | wake bench, extracted pair |
 
-VOUT has not quite reached its final value when READY rises. Averaged over the clock period before READY, it is 0.44% low at tt, 1.42% low at slow_cold and 0.31% high at fast_hot (wake bench, extracted pair, CI run of revision 0838ba7). Each lies inside the 2% band of the wake-up figure, and the slow_cold one is outside the 1% that the design aims for, because VOUT sags after the regulator's hand-over there and then creeps up with the divider's time constant.
+VOUT has not quite reached its final value when READY rises. Averaged over the clock period before READY, it is 0.44% low at tt, 1.42% low at slow_cold and 0.31% high at fast_hot (wake bench, extracted pair, CI run of revision 5e7ae90). Each lies inside the 2% band of the wake-up figure, and the slow_cold one is outside the 1% that the design aims for, because VOUT sags after the regulator's hand-over there and then creeps up with the divider's time constant.
 
 The rising trip of power-good sits at 3.10 V, and the falling trip 121 to 157 mV lower at every corner and crossing of the block testbenches (pgcomp_trip, schematic comparator, and 133, 113 and 152 mV at tt, slow_cold and fast_hot in the model bench). A drop of VOUT under the falling trip while READY is high clears READY, and READY rises again once power-good has held for another 16 clocks. READY is cleared by the level of PGOOD, not by a clock edge, so it also falls if CLK stops while EN is high. The pump then stops, VOUT falls, and PGOOD falls 0.58 to 0.62 us after the clock stops at 100 uA (clock-stop bench, every corner). Once CLK returns and PGOOD is high again, READY rises 17 clocks later (sequencer testbench). Wait for READY before you drive the antenna switch, and treat a falling READY as a lost bias.
 
@@ -136,7 +136,7 @@ These come from `make block BENCH=vdet_trip` at each corner of the block testben
 
 ## Integration
 
-**Supply.** VDD feeds the regulator, the clock drivers and the sequencer. At 100 uA the macro draws about 0.78 mA at tt (1.41 mW, steady bench, CI run of revision 0838ba7), of which the sequencer draws 0.34 uA with its flops' clock stopped in the ready state (0.47 uA at fast_hot). Its clock runs while EN is high and READY is low, and with its clock running it drew 17.7 uA at fast_hot (steady bench on revision 3d36997, extracted pair, before the clock gate). During a wake-up the model's supply current peaks near 2.3 mA for a few hundred nanoseconds while VOUT charges. Decouple VDD close to the macro.
+**Supply.** VDD feeds the regulator, the clock drivers and the sequencer. At 100 uA the macro draws about 0.78 mA at tt (1.41 mW, steady bench, CI run of revision 5e7ae90), of which the sequencer draws 0.34 uA with its flops' clock stopped in the ready state (0.44 uA at fast_hot). Its clock runs while EN is high and READY is low, and with its clock running it drew 17.7 uA at fast_hot (steady bench on revision 3d36997, extracted pair, before the clock gate). During a wake-up the model's supply current peaks near 2.3 mA for a few hundred nanoseconds while VOUT charges. Decouple VDD close to the macro.
 
 **VREF.** VREF drives gates only, apart from the start-up tap, which draws about 1 uA while PGOOD is low. VOUT is 2.75 VREF, untrimmed, so any error of VREF appears 2.75 times at VOUT.
 
@@ -148,7 +148,7 @@ READY is valid only while VDD is within its operating range. If EN is high while
 
 **Loading.** VOUT is rated for 0 to 100 uA with 20 pF beside the macro's own 40 pF reservoir.
 
-**Well ties and substrate.** The pump's PMOS n-wells are tied at each stage output and its NMOS switches sit in isolated p-wells over deep n-well, each tied to its stage input. During wake-up the vertical PNPs of the PMOS switches carry up to about 1.24 mA into the substrate with these ties, and 1.31 mA with every n-well on VOUT (parasitic bench, 85 C, CI run of revision 0838ba7), so place substrate taps around the macro and keep sensitive receive circuits off its substrate.
+**Well ties and substrate.** The pump's PMOS n-wells are tied at each stage output and its NMOS switches sit in isolated p-wells over deep n-well, each tied to its stage input. During wake-up the vertical PNPs of the PMOS switches carry up to about 1.24 mA into the substrate with these ties, and 1.31 mA with every n-well on VOUT (parasitic bench, 85 C, CI run of revision 5e7ae90), so place substrate taps around the macro and keep sensitive receive circuits off its substrate.
 
 ## Model
 
@@ -200,7 +200,7 @@ Records made with the model, too long for CI, are in Model records: wake-up time
 
 ![Efficiency against VDD at ff and 85 C](plot_supply.png)
 
-The efficiency curve against VDD is drawn at ff and 85 C, with VDD brought to each point from below and from above so that the supply detector starts in a defined state (steady bench at each point, `make plots` on the circuits of revision d5d9343, extracted pair). That bench did not yet hold the sequencer's gates, which with their clock gated lower the efficiency at 1.98 V by 0.02 points (20.25% against 20.23% at fast_hot in the CI runs of revisions d5d9343 and 0838ba7). The efficiency falls from 22.96% at 1.80 V to 20.26% at 1.98 V, because the gate-clock charge and the regulator's drop grow with VDD. It shows no step at the detector's trips, because nothing uses HIGH in this revision.
+The efficiency curve against VDD is drawn at ff and 85 C, with VDD brought to each point from below and from above so that the supply detector starts in a defined state (steady bench at each point, `make plots` on the circuits of revision d5d9343, extracted pair). That bench did not yet count the sequencer's gates, which with their clock gated lower the efficiency at 1.98 V by 0.01 points (20.25% against 20.24% at fast_hot in the CI runs of revisions d5d9343 and 5e7ae90). The efficiency falls from 22.96% at 1.80 V to 20.26% at 1.98 V, because the gate-clock charge and the regulator's drop grow with VDD. It shows no step at the detector's trips, because nothing uses HIGH in this revision.
 
 ![Unit-cell pair](cp_pair.png)
 

@@ -185,6 +185,8 @@ The means of the vout bench do not depend on the step, so it keeps ngspice's own
 
 **Co-simulated sequencers in the parasitic decks.** Each parasitic deck woke two macros with two sequencers co-simulated in one Icarus run, and cost about 9 minutes of wall time for the pair of decks at slow_cold, for the same reason. With EN rising once, the sequencer releases DISCHARGE on the third clock edge after EN and raises DRIVE_EN on the fifth, whatever PGOOD does, so the decks now drive those two outputs at those times through the sequencer's output cells and limit the step to 100 ps. At slow_cold and 85 C the figures moved from 3.2641 to 3.2640 V (VOUT, local ties), 0.006 to -0.011 mV and -0.407 to -0.410 mV (shift, local and output ties) and 572.8 to 576.9 uA and 224.0 to 224.7 uA (PNP peak), and the pair of decks took 536 s of CPU time (parasitic bench, extracted pair).
 
+**Sequencer's gates in the steady deck.** With the gates' 674 transistors in the steady deck (revision 3d36997), its three runs took 6057 CPU seconds in the CI run of revision 0838ba7, which took 119.8 minutes on a machine that ran every bench at about twice the CPU time of the run before, and the CI run of revision ba7d972, which differs from it only in documents and comments, went over its two hours. The gates now run in a deck of their own after the macro's, on piecewise-linear copies of the CLKSEQ and PGOOD that the macro's deck recorded (within 2 mV), with ngspice's own steps, and the kit clock gate and input buffer that take those nets into the gates stay in the macro's deck as their load (revision e87d1af). At fast_hot the efficiency came out at 20.235% with the gates drawing 0.436 uA, against 20.234% and 0.467 uA with the gates in the macro's deck, and the two decks took 813 CPU seconds (steady bench, extracted pair), where the deck with the gates in it had taken 1642 in a run outside CI on the day of revision 0838ba7.
+
 **EN high for exactly the least time.** The first shortened wake deck held EN high from 100 ns to 3.6 us, exactly the 3.5 us that the wake-up measurement needs, and the model bench at tt stopped because the two crossings of VDD/2 lay a few picoseconds closer than that. EN now falls at 3.65 us and the run ends at 4.35 us.
 
-**Vout windows at slow_cold.** With the sequencer held and ngspice's own steps, the vout bench's two windows at slow_cold (load step at 1.8 us, end at 4.0 us) moved by 2.66 mV from the 10 periods before each, against the 3 mV that its script allows, and later windows of some mismatch samples wandered by over 3 mV at every corner. With the step limited to 100 ps the traces are smooth. In a run of all 31 vout runs with the step at 2.4 us and the end at 5.0 us, the means over 10 periods ending 2.2 us after the start and 2.2 us after the step moved by at most 1.24 and 1.60 mV (slow_cold), so the bench now steps at 2.2 us and ends at 4.45 us.
+**Vout windows at slow_cold.** With the sequencer held and ngspice's own steps, the vout bench's two windows at slow_cold (load step at 1.8 us, end at 4.0 us) moved by 2.66 mV from the 10 periods before each, against the 3 mV that its script allows, and later windows of some mismatch samples wandered by over 3 mV at every corner. With the step limited to 100 ps the traces are smooth. In a run of all 31 vout runs with the step at 2.4 us and the end at 5.0 us, the means over 10 periods ending 2.2 us after the start and 2.2 us after the step moved by at most 1.24 and 1.60 mV (slow_cold), so the bench stepped at 2.2 us and ended at 4.45 us. In the CI run of revision 0838ba7 the means over the 10 periods to 1.8 us moved by at most 1.56 mV (slow_cold), as much as those to 2.2 us (1.57 mV), so the bench now steps at 1.8 us and ends at 4.05 us (revision 5e7ae90). A trial of ngspice's own steps on an uncommitted copy of that deck failed three of the ten samples at slow_cold, whose means at 1.8 us moved by 3.4 to 5.9 mV.
