@@ -22,8 +22,8 @@ cw_gates_discharge gates_discharge 0 15f
 cw_gates_drive_en gates_drive_en 0 15f
 cw_gates_ready gates_ready 0 20f
 
-* ngspice's own steps. At fast_hot they gave the gates 0.436 uA against 0.467 uA
-* with the gates in the 50 ps macro deck, 0.001 points of efficiency.
+* ngspice's own steps: the mean current over 20 clock periods is read from
+* the charge of each edge, which its step control follows.
 .control
 set num_threads=1
 set wr_singlescale

@@ -34,10 +34,10 @@ class BenchError(Exception):
     """A block simulation that failed or printed no figure."""
 
 
-def start(name, deck, folder, header, netlist, parameters=None, lines=()):
-    """Write one run's deck with its parameters after the corner's, and any further lines, and start ngspice on it."""
+def start(name, deck, folder, header, netlist, parameters=None):
+    """Write one run's deck with its parameters after the corner's, and start ngspice on it."""
     text = command_deck(deck, header, netlist, ROOT, folder)
-    extra = [f".param {key}={value:.6g}" for key, value in (parameters or {}).items()] + list(lines)
+    extra = [f".param {key}={value:.6g}" for key, value in (parameters or {}).items()]
     text = text.replace("\n.end\n", "\n" + "".join(line + "\n" for line in extra) + ".end\n")
     (folder / f"{name}.sp").write_text(text)
     print(f"running {name}", flush=True)

@@ -7,14 +7,16 @@ gates', over the same window.
 """
 
 import os
+import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from hemp.measure import MeasureError, efficiency, mean_over, read_wrdata, ripple, settled_mean
-from hemp.model import BenchError, finish, start
+from hemp.parasitic import NGSPICE_ERRORS, command_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK_PERIOD = 20e-9
@@ -115,16 +117,30 @@ def replay_sources(wave):
 
 # Simulation
 
+def simulate(name, text, folder):
+    """Run one deck in folder and fail on any error that its log shows."""
+    (folder / f"{name}.sp").write_text(text)
+    print(f"running {folder / (name + '.sp')}", flush=True)
+    with open(folder / f"{name}.log", "w") as log:
+        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    log_text = (folder / f"{name}.log").read_text(errors="replace")
+    problems = [match.group(0).strip() for match in NGSPICE_ERRORS.finditer(log_text)] + [f"exit code {code}"] * (code != 0)
+    if problems:
+        raise MeasureError(f"{name}: {'; '.join(problems[:3])}, see {folder / (name + '.log')}")
+
+
 def run():
     """Run the macro's deck, then the gates' deck on its CLKSEQ and PGOOD, at the corner that signoff gives."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        finish(start("steady", ROOT / "benches" / "steady.sp", folder, header, netlist), folder)
-        replay = replay_sources(read_wrdata(folder / "steady.txt", list(REPLAYED)))
-        finish(start("steady_gates", ROOT / "benches" / "steady_gates.sp", folder, header, netlist, lines=replay), folder)
-    except (BenchError, MeasureError) as error:
+        simulate("steady", command_deck(ROOT / "benches" / "steady.sp", header, netlist, ROOT, folder), folder)
+        recorded = read_wrdata(folder / "steady.txt", list(REPLAYED))
+        gates = command_deck(ROOT / "benches" / "steady_gates.sp", header, netlist, ROOT, folder)
+        gates = re.sub(r"\n\.end\n$", lambda _: "\n" + "\n".join(replay_sources(recorded)) + "\n.end\n", gates)
+        simulate("steady_gates", gates, folder)
+    except MeasureError as error:
         print(f"steady simulation failed: {error}")
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -83,7 +83,8 @@ def test_missing_gates_run_fails(tmp_path, monkeypatch, capsys):
 def test_thinned_clock_stays_within_tolerance():
     print("a clock with 100 ps edges, thinned to 2 mV, is kept within 2 mV with few points")
     time = np.arange(0, 200e-9, 5e-12)
-    clock = np.interp(time % 20e-9, [0, 100e-12, 10e-9, 10.1e-9, 20e-9], [0, 1.8, 1.8, 0, 0])
+    phase = (time % 20e-9) / 100e-12
+    clock = 1.8 * np.clip(phase, 0, 1) * (time % 20e-9 < 10e-9) + 1.8 * np.clip(1 - (time % 20e-9 - 10e-9) / 100e-12, 0, 1) * (time % 20e-9 >= 10e-9)
     kept = steady.thin(time, clock, 2e-3)
     assert len(kept) < 100
     assert np.max(np.abs(np.interp(time, time[kept], clock[kept]) - clock)) <= 2e-3
