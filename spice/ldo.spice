@@ -38,58 +38,9 @@ xheld_en held_a EN held_b VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 
 xheld_dr held_b drive_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VPMP decoupling, about 450 pF
-xdecap1 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap2 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap3 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap4 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap5 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap6 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap7 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap8 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap9 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap10 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap11 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap12 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap13 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap14 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap15 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap16 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap17 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap18 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap19 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap20 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap21 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap22 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap23 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap24 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap25 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap26 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap27 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap28 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap29 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap30 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap31 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap32 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap33 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap34 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap35 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap36 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap37 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap38 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap39 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap40 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap41 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap42 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap43 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap44 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap45 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap46 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap47 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap48 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap49 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap50 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap51 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
-xdecap52 VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58
+* 52 nfet gates of 100 um by 10 um in parallel. One instance with m=52, so that
+* ngspice evaluates the model once; mult=52 gives the bank its mismatch.
+xdecap VSS VPMP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29.0 as=29.0 pd=200.58 ps=200.58 mult=52 m=52
 
 .ends ldo_follower
 
