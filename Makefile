@@ -36,11 +36,15 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 # The cell pair's sign-off runs beside the macro's, whose last runs leave cores
-# idle, and its report follows the macro's.
+# idle, and its report follows the macro's. signoff shares its cores among the
+# macro's three planted faults, so with one core more than the machine has, the
+# slew-boost fault's three wake-up runs take one round on eight cores, not two.
+JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
+
 signoff: rtl layout
 	mkdir -p build
 	$(SIGNOFF) run signoff/cellpair.toml > build/cellpair-signoff.log 2>&1 & pair=$$!; \
-	$(SIGNOFF) run $(CONFIG); macro=$$?; \
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG); macro=$$?; \
 	wait $$pair; pair_status=$$?; \
 	echo "== signoff/cellpair.toml"; cat build/cellpair-signoff.log; \
 	test $$macro -eq 0 && test $$pair_status -eq 0
