@@ -1,11 +1,12 @@
-HEMP loop gain by injection between FBD and FBI at 0 and 100 uA
+HEMP loop gain by injection between FBD and FBI at one load
 .include ../spice/hemp_analog.spice
 .include supplies.spice
 .include running.spice
 
-* defaults for runs by hand
+* defaults for runs by hand; `python3 -m hemp.stab run` runs the deck at 100 uA
+* and at no load side by side, each in a folder of its own
 .param vdd=1.8 vref=1.2
-.param t_step=4.5u iload_a=100u iload_b=0
+.param t_step=1 iload_a=100u iload_b=100u
 
 xdut vdd 0 clk en vref vout fbd fbi pgood discharge drive_en ready clkseq hemp_analog
 xsequencer vdd power_on clkseq en pgood discharge drive_en ready hemp_sequencer
@@ -18,14 +19,15 @@ vtone1 fbi tone12 sin(0 1.5m 400k)
 vtone2 tone12 tone23 sin(0 1.5m 800k)
 vtone3 tone23 fbd sin(0 1.5m 1.2meg)
 
-* Limit the step to 50 ps. The tones are a few millivolts at VOUT, and with
-* steps of 100 ps the loop gain read at 400 kHz and no load was four times
-* that read at 50 ps.
+* The window is the common period from 2 us, four time constants of VOUT's last
+* settling after its start near the operating point. Limit the step to 50 ps.
+* The tones are a few millivolts at VOUT, and with steps of 100 ps the loop gain
+* read at 400 kHz and no load was four times that read at 50 ps.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(fbd) v(fbi) v(vout)
-tran 2n 9.02u 0 50p
+tran 2n 4.52u 0 50p
 wrdata stab.txt v(fbd) v(fbi) v(vout)
 .endc

@@ -1,4 +1,9 @@
-"""Phase margin of the regulation loop from the stab bench."""
+"""Phase margin of the regulation loop from the stab bench.
+
+`python3 -m hemp.stab run` runs the stab deck at 100 uA and at no load side by side, each in a
+folder of its own under the one that signoff gives, and then reads both. Without `run` it reads
+the two runs already there.
+"""
 
 import cmath
 import math
@@ -9,11 +14,14 @@ from pathlib import Path
 import numpy as np
 
 from hemp.measure import MeasureError, read_wrdata
+from hemp.model import BenchError, finish, start
 
+ROOT = Path(__file__).resolve().parent.parent
 TONES = (400e3, 800e3, 1.2e6)
-# common period of the tones, and the windows of the stab deck at 0 and 100 uA
+# the loads, each run in a deck of its own, and the start of each deck's window
+LOADS = {"100ua": 100e-6, "0ua": 0.0}
 COMMON_PERIOD = 2.5e-6
-WINDOWS = {"100ua": 2.0e-6, "0ua": 6.5e-6}
+WINDOWS = {"100ua": 2.0e-6, "0ua": 2.0e-6}
 STEP = 0.5e-9
 SETTLED_V = 5e-3
 
@@ -74,13 +82,13 @@ def phase_margin(gains):
     raise MeasureError(f"|L| does not cross 1 between the tones ({magnitudes})")
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    print(f"reading {folder / 'stab.txt'}")
+def report(folder):
+    """Print each load's gains, crossover and margin, then the worst margin; 1 if a run can't be read."""
     margins = {}
     try:
-        wave = read_wrdata(folder / "stab.txt", ["fbd", "fbi", "vout"])
         for load, start in WINDOWS.items():
+            print(f"reading {folder / load / 'stab.txt'}")
+            wave = read_wrdata(folder / load / "stab.txt", ["fbd", "fbi", "vout"])
             drift = settled_drift(wave["time"], wave["vout"], start)
             print(f"  {load}: VOUT drifts {drift * 1e3:.3f} mV across the window")
             gains = loop_gain(wave["time"], wave["fbd"], wave["fbi"], start)
@@ -95,6 +103,35 @@ def main():
         return 1
     print(f"phase_margin_deg = {min(margins.values()):.2f}")
     return 0
+
+
+def run():
+    """Run the deck at both loads side by side at the corner that signoff gives, then report."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = str(Path(os.environ["SIGNOFF_HEADER"]).resolve())
+    netlist = str(Path(os.environ["SIGNOFF_NETLIST"]).resolve())
+    jobs = {}
+    for load, current in LOADS.items():
+        (folder / load).mkdir(exist_ok=True)
+        jobs[load] = start("stab", ROOT / "benches" / "stab.sp", folder / load, header, netlist,
+                           {"iload_a": current, "iload_b": current})
+    failed = []
+    for load, job in jobs.items():
+        try:
+            finish(job, folder / load)
+        except BenchError as error:
+            failed.append(f"{load}: {error}")
+    if failed:
+        print(f"stab simulation failed ({' / '.join(failed)})")
+        return 1
+    return report(folder)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv == ["run"]:
+        return run()
+    return report(Path(os.environ.get("SIGNOFF_DIR", ".")))
 
 
 if __name__ == "__main__":

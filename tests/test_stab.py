@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from hemp.measure import MeasureError
-from hemp.stab import COMMON_PERIOD, TONES, WINDOWS, loop_gain, phase_margin, settled_drift
+from hemp.stab import COMMON_PERIOD, TONES, WINDOWS, loop_gain, phase_margin, report, settled_drift
+from waves import write_wrdata
 
 POLES = (1e3, 1.2e6)
 GAIN = 600.0
@@ -100,3 +101,28 @@ def test_unsettled_output_fails(sign):
     vout = 3.3 + 2.75 * (fbd - 1.2) + sign * 0.02 * np.exp(-(time - WINDOWS["0ua"]) / 1e-6)
     with pytest.raises(MeasureError):
         settled_drift(time, vout, WINDOWS["0ua"])
+
+
+def write_runs(folder, loads):
+    time, fbd, fbi = waves(two_pole)
+    for load in loads:
+        (folder / load).mkdir()
+        write_wrdata(folder / load / "stab.txt", {"time": time, "v(fbd)": fbd, "v(fbi)": fbi, "v(vout)": 3.3 + 2.75 * (fbd - 1.2)})
+
+
+def test_report_reads_both_loads(tmp_path, capsys):
+    print("the report reads each load's run from its own folder and prints the worse margin")
+    write_runs(tmp_path, WINDOWS)
+    assert report(tmp_path) == 0
+    printed = capsys.readouterr().out
+    for load in WINDOWS:
+        assert f"pm_{load}_deg = " in printed
+    margin = float(printed.split("phase_margin_deg = ")[1].split()[0])
+    assert margin == pytest.approx(exact_margin(), abs=3)
+
+
+def test_report_fails_without_a_load(tmp_path, capsys):
+    print("a load whose run is missing fails the report, and no margin is printed")
+    write_runs(tmp_path, ["100ua"])
+    assert report(tmp_path) == 1
+    assert "phase_margin_deg" not in capsys.readouterr().out
