@@ -167,14 +167,14 @@ The table gives the ngspice runs of that CI run, bench by bench. The CPU time of
 
 ### What keeps the runs short
 
-The vout, steady, loadstep and stab benches start near their operating point and read windows that their scripts check for settling. They include `benches/running.spice`, which holds VOUT at its nominal value and PGOOD low in the operating point only. The start-up amplifier then sets VPMP near its value at 100 uA, and the main amplifier's output, the slowest node of the loop, follows from the devices of the corner. EN is high from the start, and the sequencer's outputs are held at their levels in the pump state (DISCHARGE low, DRIVE_EN and READY high) through its output cells. A co-simulated sequencer would cost four times the time points, because its analog-to-digital bridge keeps ngspice's step near 50 ps through every clock period. The steady bench then runs the flow's gate netlist of the sequencer on VDD, on piecewise-linear copies of the CLKSEQ and PGOOD that the macro's deck recorded (within 2 mV), and adds its supply current to the macro's over the same window. In the macro's deck the kit clock gate and input buffer that take CLKSEQ and PGOOD into the gates load those nets, on the bench supply. The gates' EN input rises 2 ns into the run, which clears the flops, and the script checks that the gates hold their ready state across the window. With their 674 transistors in the macro's deck it took about four times its CPU time; in a deck of their own with ngspice's own steps they add about half the macro deck's CPU time (235 to 289 s against 523 to 574 s in the CI run of revision 5e7ae90). Where a figure needs short steps, the deck limits them itself: 100 ps for vout and loadstep and 50 ps for steady and stab. The comparisons behind these choices are in Design failures, Benches started at their operating point.
+The vout, steady, loadstep and stab benches start near their operating point and read windows that their scripts check for settling. They include `benches/running.spice`, which holds VOUT at its nominal value and PGOOD low in the operating point only. The start-up amplifier then sets VPMP near its value at 100 uA, and the main amplifier's output, the slowest node of the loop, follows from the devices of the corner. EN is high from the start, and the sequencer's outputs are held at their levels in the pump state (DISCHARGE low, DRIVE_EN and READY high) through its output cells. A co-simulated sequencer would cost four times the time points, because its analog-to-digital bridge keeps ngspice's step near 50 ps through every clock period. The steady bench then runs the flow's gate netlist of the sequencer on VDD, on piecewise-linear copies of the CLKSEQ and PGOOD that the macro's deck recorded (within 2 mV), and adds its supply current to the macro's over the same window. In the macro's deck the kit clock gate and input buffer that take CLKSEQ and PGOOD into the gates load those nets, on the bench supply. The gates' EN input rises 2 ns into the run, which clears the flops, and the script checks that the gates hold their ready state across the window. With their 674 transistors in the macro's deck it took about four times its CPU time; in a deck of their own with ngspice's own steps they add about half the macro deck's CPU time (235 to 289 s against 523 to 574 s in the CI run of revision 5e7ae90). Where a figure needs short steps, the deck limits them itself: 150 ps for vout, 100 ps for loadstep and 50 ps for steady and stab. The stab bench runs its deck at 100 uA and at no load side by side, each from its own operating point, which halves the longest runs of the spec group. The regulator's 52 decoupling transistors are one instance with `m=52`, which ngspice evaluates once. The comparisons behind these choices are in Design failures, Benches started at their operating point and CI time.
 
 | Bench | Window | Fails when |
 |---|---|---|
 | vout | last 10 clock periods before the step to no load (1.8 us) and before the end (4.05 us) | the mean has moved more than 3 mV from the 10 periods before |
 | steady | last 20 clock periods before the end (2.6 us) | the halves of the window differ by more than 1 mV |
 | loadstep | 10 clock periods before the step (2.2 us), then 5 us after it | the mean before the step has moved more than 1 mV, or VOUT leaves 1% in the last 1 us |
-| stab | 2.5 us at 100 uA from 2.0 us, step at 4.5 us, 2.5 us at no load from 6.5 us | VOUT drifts more than 5 mV under the tones across a window |
+| stab | 2.5 us from 2.0 us, in one deck at 100 uA and one at no load | VOUT drifts more than 5 mV under the tones across a window |
 
 The wake, clock-stop and model benches wake the macro from zero with the sequencer co-simulated, as their figures need. The wake deck holds EN high for 3.55 us, a little over the 3.5 us that the wake-up measurement needs, and ends 0.7 us after EN falls, once the discharge has taken VOUT under 0.1 V (0.39 us at tt and 0.51 us at slow_cold). The parasitic decks drive DISCHARGE and DRIVE_EN at the clock edges at which the sequencer moves them after EN, and the faults stay on the wake bench, whose wake-up they change.
 

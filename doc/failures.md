@@ -190,3 +190,23 @@ The means of the vout bench do not depend on the step, so it keeps ngspice's own
 **EN high for exactly the least time.** The first shortened wake deck held EN high from 100 ns to 3.6 us, exactly the 3.5 us that the wake-up measurement needs, and the model bench at tt stopped because the two crossings of VDD/2 lay a few picoseconds closer than that. EN now falls at 3.65 us and the run ends at 4.35 us.
 
 **Vout windows at slow_cold.** With the sequencer held and ngspice's own steps, the vout bench's two windows at slow_cold (load step at 1.8 us, end at 4.0 us) moved by 2.66 mV from the 10 periods before each, against the 3 mV that its script allows, and later windows of some mismatch samples wandered by over 3 mV at every corner. With the step limited to 100 ps the traces are smooth. In a run of all 31 vout runs with the step at 2.4 us and the end at 5.0 us, the means over 10 periods ending 2.2 us after the start and 2.2 us after the step moved by at most 1.24 and 1.60 mV (slow_cold), so the bench stepped at 2.2 us and ended at 4.45 us. In the CI run of revision 0838ba7 the means over the 10 periods to 1.8 us moved by at most 1.56 mV (slow_cold), as much as those to 2.2 us (1.57 mV), so the bench now steps at 1.8 us and ends at 4.05 us (revision 5e7ae90). A trial of ngspice's own steps on an uncommitted copy of that deck failed three of the ten samples at slow_cold, whose means at 1.8 us moved by 3.4 to 5.9 mV.
+
+## CI time
+
+**A landing run over its two hours.** The CI run of revision 5e7ae90 took 110.8 minutes on this machine, and its landing run went over 120 minutes. Four changes followed, none of them to the circuit's function.
+
+**Decoupling bank as 52 instances.** The regulator's VPMP decoupling was 52 instances of the same 100 by 10 um nfet, so ngspice evaluated its model 52 times at every iteration. It is now one instance with `m=52`, and `mult=52` gives the bank the mismatch of its whole area (revision 3da98f4). In 0.2 us of the vout deck at tt without mismatch, run by hand from a run folder of the CI run of revision 5e7ae90, VOUT agreed within 1.1 uV at every time point over the same 9455 iterations, the circuit fell from 2204 to 1949 equations, and the transient took 11.1 s against 13.4 to 13.7 s. The mismatch draws of every device after the bank change with it, so each mismatch sample is a new one.
+
+**The stab deck stepped between its loads.** The stab deck read its 100 uA window from 2.0 us, stepped the load at 4.5 us and read its no-load window from 6.5 us, so each of its three runs was the longest of the spec group and, started late by the rows' order, set its end. The deck now runs at one load, to 4.52 us, and the bench runs it at 100 uA and at no load side by side, each in a folder of its own and from its own operating point (revision af17fcb). At tt it gave 70.90 degrees at 100 uA, as before, and 74.60 against 74.44 degrees at no load, where VOUT drifted 0.495 mV across the window (stab bench, extracted pair).
+
+**Vout deck at 100 ps.** With the step limited to 150 ps (revision 86a5cd8) the means of three mismatch samples (tt 1, slow_cold 5 and fast_hot 4, run by hand from run folders of the CI run of revision 5e7ae90 with the bank as one instance) moved by -0.28, -0.24 and -0.13 mV at 100 uA and by +0.52, +0.38 and +0.02 mV at no load against 100 ps, the largest drift between the last two sets of 10 periods was 1.26 mV, and ngspice took 149,000 to 157,000 iterations against 184,000 to 191,000.
+
+**Faults in two rounds.** signoff gives each of the macro's three planted faults an equal share of its cores, two of eight, so the slew-boost fault's three wake-up runs took two rounds (5558 to 6646 s into the CI run of revision 5e7ae90). The Makefile now gives the macro's sign-off one core more than the machine has, three for each fault (revision 1b0580d).
+
+**Trials for the vout deck, not adopted** (uncommitted copies of run folders of the CI run of revision 5e7ae90, bank as one instance, 100 ps):
+- No load first and then 100 uA. At slow_cold the no-load mean settled 0.7 us after the start, but at tt it still fell by 0.5 mV every 100 ns at 1.8 us, and 1.5 us after the step up it still rose by 1.4 mV every 100 ns. The run would need about as long.
+- The load ramped down over 0.6 or 1 us in place of 10 ns. VPMP can fall only as fast as the pump draws on it at light load, so VOUT still overshot, and at 3.8 us the no-load means at slow_cold were 3.3036 and 3.3053 V against 3.3010 V with the step, the second still moving 4.3 mV.
+- The start-up amplifier's target node held in the operating point at VPMP's value for the starting load (1.158 V at 100 uA, 1.125 V at no load). VOUT's mean over 200 ns still dipped to 3.16 V at slow_cold 0.4 us after the start.
+- A pulse source's corners, to limit the step only after the start. ngspice placed no time point on them: the run took 16,000 points against 44,600, and the windows at tt failed with 4.9 and 7.4 mV of drift.
+
+The analog-to-digital bridge alone, on the bench's ideal clock source in the vout deck, took 4124 time points for 0.3 us against 1187 without it, but in a deck of the clock source and one RC only 1464 against 1176, whatever its thresholds and delays. Its cost grows with the circuit around it, so the wake-up decks keep their steps near 50 ps.
