@@ -45,7 +45,7 @@ The datasheet (Datasheet, in `doc/`) is the user guide: ports, operating conditi
 
 ## Results
 
-Every figure in the first table comes from one `signoff run signoff/hemp.toml`, run by `.ci/run` on a clean clone of revision 5e7ae90. The two pump cells are simulated as extracted from the drawn pair (`cp_pair`, Magic extraction with wiring capacitance), and the other blocks as their schematics with estimated wire loads. The whole macro runs at transistor level with the well parasitics in place. The wake, clock-stop and model benches co-simulate the sequencer, and the benches that start at their operating point hold its outputs at their pump-state levels (Simulation time, below). The steady bench also runs the sequencer's gate netlist from the flow on VDD, in a deck of its own on a replay of the macro's CLKSEQ and PGOOD, so the efficiency and supply power count its current. The last column names the bench of `signoff/hemp.toml` that made each figure, and `signoff/pending` lists every open item.
+Every figure in the first table comes from one `signoff run signoff/hemp.toml`, run by `.ci/run` on a clean clone of revision 86a5cd8. The two pump cells are simulated as extracted from the drawn pair (`cp_pair`, Magic extraction with wiring capacitance), and the other blocks as their schematics with estimated wire loads. The whole macro runs at transistor level with the well parasitics in place. The wake, clock-stop and model benches co-simulate the sequencer, and the benches that start at their operating point hold its outputs at their pump-state levels (Simulation time, below). The steady bench also runs the sequencer's gate netlist from the flow on VDD, in a deck of its own on a replay of the macro's CLKSEQ and PGOOD, so the efficiency and supply power count its current. The last column names the bench of `signoff/hemp.toml` that made each figure, and `signoff/pending` lists every open item.
 
 Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low).
 
@@ -56,8 +56,8 @@ Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capaci
 | EN to READY, 100 uA | at most 2 us (own row) | 1.56 us | 1.96 us | 1.46 us | wake |
 | VOUT's error from its final value as READY rises | (printed, goal within 1%) | -0.44% | -1.42% | +0.31% | wake |
 | PGOOD falling to READY falling, CLK stopped during regulation | at most 100 ns (own row) | 0.38 ns | 0.68 ns | 0.26 ns | clockstop |
-| VOUT at no load, 10 mismatch samples | 3.201 to 3.399 V | 3.291 to 3.305 V | 3.285 to 3.299 V | 3.298 to 3.311 V | vout |
-| VOUT at 100 uA, 10 mismatch samples | 3.201 to 3.399 V | 3.289 to 3.302 V | 3.278 to 3.290 V | 3.296 to 3.310 V | vout |
+| VOUT at no load, 10 mismatch samples | 3.201 to 3.399 V | 3.291 to 3.307 V | 3.285 to 3.301 V | 3.297 to 3.313 V | vout |
+| VOUT at 100 uA, 10 mismatch samples | 3.201 to 3.399 V | 3.288 to 3.304 V | 3.277 to 3.293 V | 3.296 to 3.312 V | vout |
 | VOUT at 100 uA at ff, 1.62 V, 85 C (a crossing) | 3.201 to 3.399 V | | | 3.293 V | vout |
 | ripple at 100 uA | at most 50 mV (stretch 20 mV) | 2.3 mV | 3.9 mV | 2.7 mV | steady |
 | efficiency at 100 uA, the sequencer's gates counted | at least 20% (stretch 30%) | 23.46% | 26.49% | 20.24% | steady |
@@ -72,11 +72,11 @@ Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capaci
 | crossover at 100 uA | (printed) | 727 kHz | 606 kHz | 860 kHz | stab |
 | shutdown current at 85 C, with the sequencer's gates from the flow's netlist | at most 1 uA | 0.021 uA | 0.009 uA | 0.049 uA | shutdown |
 | power-good hysteresis at VOUT | at least 50 mV (own row) | 132.9 mV | 112.7 mV | 152.0 mV | model |
-| model wake-up against the transistors | at most 15% | 0.3% | 10.4% | 5.0% | model |
+| model wake-up against the transistors | at most 15% | 0.1% | 10.5% | 5.0% | model |
 | sequencer testbench around the model, failures of checks | 0 | 0 of 354 (no corner) | | | seq |
 | unknown outputs after power-up while EN stays low | 0 | 0 (no corner) | | | seqreset |
 | routing violations, and worst slack at the slow and fast Liberty corners with a 5% derate | 0, at least 0 ns | 0, 0.69 and 0.204 ns (no corner) | | | flow |
-| VOUT shift from the well parasitics at 85 C, local and output ties | (printed) | 0.068 and 0.019 mV | 0.039 and -0.36 mV | 0.063 and 0.070 mV | parasitic |
+| VOUT shift from the well parasitics at 85 C, local and output ties | (printed) | 0.068 and 0.019 mV | 0.038 and -0.36 mV | 0.063 and 0.070 mV | parasitic |
 | peak PNP collector current during wake-up at 85 C, local and output ties | (printed) | 1063 and 438 uA | 748 and 227 uA | 1244 and 1313 uA | parasitic |
 
 The undershoot is read on VOUT averaged over each clock period, as the specification's measurement rule asks, and the loadstep bench prints the raw dip, ripple included, beside it. The parasitic bench runs at 85 C at every corner's process and supply. The well parasitics move the settled output by under 0.5 mV, but the vertical PNPs carry up to 1.3 mA into the substrate during wake-up. VOUT's error as READY rises is read on VOUT averaged over the clock period before READY, against the final value of the wake-up measurement. The rows marked as own rows are the project's, in `signoff/hemp.toml`, beside the specification's.
@@ -145,29 +145,29 @@ CI (`.ci/run`) installs what it needs and runs `make test`. The crossings and mi
 
 ## Simulation time
 
-The whole of `.ci/run` on a clean clone of revision 5e7ae90 took 6648 s (110.8 minutes) of wall time on this machine's 8 cores, with nothing else running apart from one steady run at slow_cold outside CI for its first 6 minutes (283 CPU seconds). That is inside the 120-minute limit and far over the 45 minutes that the project holds, and this is an open item. Its processes used 44588 s of user CPU time. The spec group of `signoff/hemp.toml` took 5501 s and its three planted faults 1103 s, which run after it with two cores each. `signoff/cellpair.toml` (DRC, LVS, extraction, three wake runs and its planted fault) runs beside the macro's sign-off from the start (`make signoff`), so it adds no wall time of its own.
+The whole of `.ci/run` on a clean clone of revision 86a5cd8 took 5945 s (99.1 minutes) of wall time on this machine's 8 cores, with nothing else running. That is inside the 120-minute limit and far over the 45 minutes that the project holds, and this is an open item. Its processes used 43187 s of user CPU time. The spec group of `signoff/hemp.toml` took 5288 s and its three planted faults 618 s, which run after it with three cores each: `make signoff` gives the macro's sign-off one core more than the machine has, so that the slew-boost fault's three wake-up runs take one round. `signoff/cellpair.toml` (DRC, LVS, extraction, three wake runs and its planted fault) runs beside the macro's sign-off from the start, so it adds no wall time of its own.
 
-This machine ran about as slowly as in the CI run of revision 0838ba7 (119.8 minutes), whose wake runs took 808 to 854 CPU seconds against 702 to 762 here, and about twice as slowly as in the 52-minute run of revision d5d9343 (1067 CPU seconds for the three wake runs). Since then the sequencer's gates run in a deck of their own after the steady deck's macro, which cut the three steady runs from 6057 to 2434 CPU seconds, and the vout deck steps its load at 1.8 us and ends at 4.05 us. The stab runs, which start late and run beside the model and parasitic benches' own parallel decks, set the end of the spec group.
+The CI run of revision 5e7ae90 took 110.8 minutes on this machine on another day, and its landing run went over 120 minutes. Since then the regulator's decoupling bank is one instance, the vout deck's step is limited to 150 ps in place of 100 ps, the stab bench runs its two loads in decks of their own side by side, and the faults take one round in place of two (Design failures, CI time). Each ngspice run takes more CPU time in CI than alone. The steady bench's gate deck at tt, which none of these changes touch, took 230 CPU seconds alone on this machine after the run, against 301 to 378 in it (235 to 289 in the run of revision 5e7ae90), while up to 18 ngspice runs shared the 8 cores as the stab, model and parasitic benches ran their decks side by side. The vout bench's 31 runs took 12490 CPU seconds against 15721. The parasitic and clock-stop runs, whose rows come last, set the end of the spec group.
 
 The table gives the ngspice runs of that CI run, bench by bench. The CPU time of each run was read from `/proc` every 2 s while it ran, so each figure is within 2 s, and the wall time is the time over which the run was seen. Wall time exceeds CPU time where more runs than cores were running. The model bench's figures include its seven block runs at each corner and its transistor wake-up, and the parasitic bench runs two decks at each corner. The Icarus benches, the stock flow and the extractions of the fault copies are not in the table.
 
 | Bench | Runs | Simulated per run | CPU per run | Wall per run | CPU in all |
 |---|---|---|---|---|---|
-| vout (10 mismatch samples at three corners and one crossing) | 31 | 4.05 us | 427 to 558 s | 426 to 837 s | 15721 s |
-| stab | 3 | 9.02 us | 1784 to 1912 s | 2310 to 2488 s | 5577 s |
-| parasitic (two decks a corner, two macros a deck) | 6 | 2.72 us | 840 to 912 s | 1006 to 1257 s | 5287 s |
-| model (block runs and transistor wake-up) | 24 | up to 4.35 us | up to 837 s | up to 1185 s | 4163 s |
-| loadstep | 3 | 7.22 us | 831 to 985 s | 855 to 1173 s | 2738 s |
-| steady, the macro's deck and then the sequencer's gates | 3 and 3 | 2.6 us each | 523 to 574 s and 235 to 289 s | 525 to 576 s and 235 to 292 s | 1653 and 781 s |
-| wake | 3 | 4.35 us | 702 to 762 s | 962 to 1037 s | 2195 s |
-| clockstop | 3 | 3.6 us | 418 to 490 s | 457 to 572 s | 1347 s |
-| shutdown | 3 | 1 us | 90 to 105 s | 88 to 105 s | 289 s |
-| wake, in the two circuit fault runs | 4 | 4.35 us | 459 to 622 s | 460 to 625 s | 2199 s |
-| wake, in `signoff/cellpair.toml` | 3 | 4.35 us | 721 to 766 s | 1002 to 1053 s | 2221 s |
+| vout (10 mismatch samples at three corners and one crossing) | 31 | 4.05 us | 367 to 468 s | 419 to 747 s | 12490 s |
+| stab (two decks a corner, one for each load) | 6 | 4.52 us | 1028 to 1072 s | 1859 to 2003 s | 6268 s |
+| parasitic (two decks a corner, two macros a deck) | 6 | 2.72 us | 867 to 887 s | 1296 to 1434 s | 5275 s |
+| model (block runs and transistor wake-up) | 24 | up to 4.35 us | up to 907 s | up to 1653 s | 4669 s |
+| loadstep | 3 | 7.22 us | 971 to 1035 s | 1537 to 1747 s | 3007 s |
+| steady, the macro's deck and then the sequencer's gates | 3 and 3 | 2.6 us each | 582 to 592 s and 301 to 378 s | 719 to 781 s and 464 to 630 s | 1757 and 991 s |
+| wake | 3 | 4.35 us | 685 to 723 s | 1005 to 1039 s | 2125 s |
+| clockstop | 3 | 3.6 us | 479 to 536 s | 546 to 728 s | 1523 s |
+| shutdown | 3 | 1 us | 105 to 106 s | 117 to 141 s | 318 s |
+| wake, in the two circuit fault runs | 4 | 4.35 us | 532 to 600 s | 532 to 600 s | 2213 s |
+| wake, in `signoff/cellpair.toml` | 3 | 4.35 us | 690 to 736 s | 1009 to 1069 s | 2161 s |
 
 ### What keeps the runs short
 
-The vout, steady, loadstep and stab benches start near their operating point and read windows that their scripts check for settling. They include `benches/running.spice`, which holds VOUT at its nominal value and PGOOD low in the operating point only. The start-up amplifier then sets VPMP near its value at 100 uA, and the main amplifier's output, the slowest node of the loop, follows from the devices of the corner. EN is high from the start, and the sequencer's outputs are held at their levels in the pump state (DISCHARGE low, DRIVE_EN and READY high) through its output cells. A co-simulated sequencer would cost four times the time points, because its analog-to-digital bridge keeps ngspice's step near 50 ps through every clock period. The steady bench then runs the flow's gate netlist of the sequencer on VDD, on piecewise-linear copies of the CLKSEQ and PGOOD that the macro's deck recorded (within 2 mV), and adds its supply current to the macro's over the same window. In the macro's deck the kit clock gate and input buffer that take CLKSEQ and PGOOD into the gates load those nets, on the bench supply. The gates' EN input rises 2 ns into the run, which clears the flops, and the script checks that the gates hold their ready state across the window. With their 674 transistors in the macro's deck it took about four times its CPU time; in a deck of their own with ngspice's own steps they add about half the macro deck's CPU time (235 to 289 s against 523 to 574 s in the CI run of revision 5e7ae90). Where a figure needs short steps, the deck limits them itself: 150 ps for vout, 100 ps for loadstep and 50 ps for steady and stab. The stab bench runs its deck at 100 uA and at no load side by side, each from its own operating point, which halves the longest runs of the spec group. The regulator's 52 decoupling transistors are one instance with `m=52`, which ngspice evaluates once. The comparisons behind these choices are in Design failures, Benches started at their operating point and CI time.
+The vout, steady, loadstep and stab benches start near their operating point and read windows that their scripts check for settling. They include `benches/running.spice`, which holds VOUT at its nominal value and PGOOD low in the operating point only. The start-up amplifier then sets VPMP near its value at 100 uA, and the main amplifier's output, the slowest node of the loop, follows from the devices of the corner. EN is high from the start, and the sequencer's outputs are held at their levels in the pump state (DISCHARGE low, DRIVE_EN and READY high) through its output cells. A co-simulated sequencer would cost four times the time points, because its analog-to-digital bridge keeps ngspice's step near 50 ps through every clock period. The steady bench then runs the flow's gate netlist of the sequencer on VDD, on piecewise-linear copies of the CLKSEQ and PGOOD that the macro's deck recorded (within 2 mV), and adds its supply current to the macro's over the same window. In the macro's deck the kit clock gate and input buffer that take CLKSEQ and PGOOD into the gates load those nets, on the bench supply. The gates' EN input rises 2 ns into the run, which clears the flops, and the script checks that the gates hold their ready state across the window. With their 674 transistors in the macro's deck it took about four times its CPU time; in a deck of their own with ngspice's own steps they add about half the macro deck's CPU time (301 to 378 s against 582 to 592 s in the CI run of revision 86a5cd8). Where a figure needs short steps, the deck limits them itself: 150 ps for vout, 100 ps for loadstep and 50 ps for steady and stab. The stab bench runs its deck at 100 uA and at no load side by side, each from its own operating point, which halves the longest runs of the spec group. The regulator's 52 decoupling transistors are one instance with `m=52`, which ngspice evaluates once. The comparisons behind these choices are in Design failures, Benches started at their operating point and CI time.
 
 | Bench | Window | Fails when |
 |---|---|---|

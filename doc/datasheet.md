@@ -45,7 +45,7 @@ The corners behind every figure are tt (typical devices, 1.8 V, 27 C), slow_cold
 
 ## Results
 
-The figures below come from `signoff run signoff/hemp.toml`, run by `.ci/run` on a clean clone of revision 5e7ae90. The source column says what was simulated. "Extracted pair" means the whole macro at transistor level with the unit-cell pair extracted from its layout (Magic, wiring capacitance), the other blocks as their schematics with estimated wire loads and the well parasitics in place. The sequencer is co-simulated in Icarus in the wake-up, clock-stop and model benches, and held in its pump state in the benches that start at their operating point. The steady bench also runs the sequencer's gate netlist from the flow on VDD, in a deck of its own on a replay of the macro's CLKSEQ and PGOOD, so the efficiency and supply power count its current. Bold marks a missed row.
+The figures below come from `signoff run signoff/hemp.toml`, run by `.ci/run` on a clean clone of revision 86a5cd8. The source column says what was simulated. "Extracted pair" means the whole macro at transistor level with the unit-cell pair extracted from its layout (Magic, wiring capacitance), the other blocks as their schematics with estimated wire loads and the well parasitics in place. The sequencer is co-simulated in Icarus in the wake-up, clock-stop and model benches, and held in its pump state in the benches that start at their operating point. The steady bench also runs the sequencer's gate netlist from the flow on VDD, in a deck of its own on a replay of the macro's CLKSEQ and PGOOD, so the efficiency and supply power count its current. Bold marks a missed row.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -54,8 +54,8 @@ The figures below come from `signoff run signoff/hemp.toml`, run by `.ci/run` on
 | EN to READY, 100 uA | at most 2 us | 1.56 us | 1.96 us | 1.46 us | extracted pair | wake |
 | VOUT's error from its final value as READY rises | printed, goal within 1% | -0.44% | -1.42% | +0.31% | extracted pair | wake |
 | PGOOD falling to READY falling, CLK stopped | at most 100 ns | 0.38 ns | 0.68 ns | 0.26 ns | extracted pair | clockstop |
-| VOUT at no load, 10 mismatch samples | 3.201 to 3.399 V | 3.291 to 3.305 V | 3.285 to 3.299 V | 3.298 to 3.311 V | extracted pair | vout |
-| VOUT at 100 uA, 10 mismatch samples | 3.201 to 3.399 V | 3.289 to 3.302 V | 3.278 to 3.290 V | 3.296 to 3.310 V | extracted pair | vout |
+| VOUT at no load, 10 mismatch samples | 3.201 to 3.399 V | 3.291 to 3.307 V | 3.285 to 3.301 V | 3.297 to 3.313 V | extracted pair | vout |
+| VOUT at 100 uA, 10 mismatch samples | 3.201 to 3.399 V | 3.288 to 3.304 V | 3.277 to 3.293 V | 3.296 to 3.312 V | extracted pair | vout |
 | VOUT at 100 uA at ff, 1.62 V, 85 C | 3.201 to 3.399 V | | | 3.293 V | extracted pair | vout |
 | ripple at 100 uA, peak to peak | at most 50 mV | 2.3 mV | 3.9 mV | 2.7 mV | extracted pair | steady |
 | efficiency at 100 uA, the sequencer's gates counted | at least 20% | 23.46% | 26.49% | 20.24% | extracted pair, sequencer from the flow's netlist | steady |
@@ -67,8 +67,8 @@ The figures below come from `signoff run signoff/hemp.toml`, run by `.ci/run` on
 | phase margin of the regulation loop | at least 45 deg | 70.9 deg | 61.2 deg | 72.8 deg | extracted pair | stab |
 | shutdown current at 85 C, sequencer gates included | at most 1 uA | 0.021 uA | 0.009 uA | 0.049 uA | extracted pair, sequencer from the flow's netlist | shutdown |
 | power-good hysteresis at VOUT | at least 50 mV | 132.9 mV | 112.7 mV | 152.0 mV | schematic comparator with the regulator's bias | model |
-| model wake-up against the transistors | at most 15% | 0.3% | 10.4% | 5.0% | model and extracted pair | model |
-| VOUT shift from the well parasitics at 85 C, local and output ties | printed | 0.068 and 0.019 mV | 0.039 and -0.36 mV | 0.063 and 0.070 mV | extracted pair | parasitic |
+| model wake-up against the transistors | at most 15% | 0.1% | 10.5% | 5.0% | model and extracted pair | model |
+| VOUT shift from the well parasitics at 85 C, local and output ties | printed | 0.068 and 0.019 mV | 0.038 and -0.36 mV | 0.063 and 0.070 mV | extracted pair | parasitic |
 | peak PNP collector current during wake-up at 85 C, local and output ties | printed | 1063 and 438 uA | 748 and 227 uA | 1244 and 1313 uA | extracted pair | parasitic |
 
 The ripple is a transient figure. ngspice's devices make no noise in a transient, and no noise estimate is given here. The shutdown figure at tt is mostly the averaging error of the simulation, since the sequencer's gates leak about 1 nA there.
@@ -98,7 +98,7 @@ The sequencer runs on CLK gated by EN, so no clock toggles inside the macro whil
 | EN falls to DISCHARGE high, DRIVE_EN and READY low | one gate delay | sequencer RTL, outputs gated by EN |
 | EN falls to VOUT under 0.1 V | under 1 us | wake bench, extracted pair |
 
-VOUT has not quite reached its final value when READY rises. Averaged over the clock period before READY, it is 0.44% low at tt, 1.42% low at slow_cold and 0.31% high at fast_hot (wake bench, extracted pair, CI run of revision 5e7ae90). Each lies inside the 2% band of the wake-up figure, and the slow_cold one is outside the 1% that the design aims for, because VOUT sags after the regulator's hand-over there and then creeps up with the divider's time constant.
+VOUT has not quite reached its final value when READY rises. Averaged over the clock period before READY, it is 0.44% low at tt, 1.42% low at slow_cold and 0.31% high at fast_hot (wake bench, extracted pair, CI run of revision 86a5cd8). Each lies inside the 2% band of the wake-up figure, and the slow_cold one is outside the 1% that the design aims for, because VOUT sags after the regulator's hand-over there and then creeps up with the divider's time constant.
 
 The rising trip of power-good sits at 3.10 V, and the falling trip 121 to 157 mV lower at every corner and crossing of the block testbenches (pgcomp_trip, schematic comparator, and 133, 113 and 152 mV at tt, slow_cold and fast_hot in the model bench). A drop of VOUT under the falling trip while READY is high clears READY, and READY rises again once power-good has held for another 16 clocks. READY is cleared by the level of PGOOD, not by a clock edge, so it also falls if CLK stops while EN is high. The pump then stops, VOUT falls, and PGOOD falls 0.58 to 0.62 us after the clock stops at 100 uA (clock-stop bench, every corner). Once CLK returns and PGOOD is high again, READY rises 17 clocks later (sequencer testbench). Wait for READY before you drive the antenna switch, and treat a falling READY as a lost bias.
 
@@ -136,7 +136,7 @@ These come from `make block BENCH=vdet_trip` at each corner of the block testben
 
 ## Integration
 
-**Supply.** VDD feeds the regulator, the clock drivers and the sequencer. At 100 uA the macro draws about 0.78 mA at tt (1.41 mW, steady bench, CI run of revision 5e7ae90), of which the sequencer draws 0.34 uA with its flops' clock stopped in the ready state (0.44 uA at fast_hot). Its clock runs while EN is high and READY is low, and with its clock running it drew 17.7 uA at fast_hot (steady bench on revision 3d36997, extracted pair, before the clock gate). During a wake-up the model's supply current peaks near 2.3 mA for a few hundred nanoseconds while VOUT charges. Decouple VDD close to the macro.
+**Supply.** VDD feeds the regulator, the clock drivers and the sequencer. At 100 uA the macro draws about 0.78 mA at tt (1.41 mW, steady bench, CI run of revision 86a5cd8), of which the sequencer draws 0.34 uA with its flops' clock stopped in the ready state (0.44 uA at fast_hot). Its clock runs while EN is high and READY is low, and with its clock running it drew 17.7 uA at fast_hot (steady bench on revision 3d36997, extracted pair, before the clock gate). During a wake-up the model's supply current peaks near 2.3 mA for a few hundred nanoseconds while VOUT charges. Decouple VDD close to the macro.
 
 **VREF.** VREF drives gates only, apart from the start-up tap, which draws about 1 uA while PGOOD is low. VOUT is 2.75 VREF, untrimmed, so any error of VREF appears 2.75 times at VOUT.
 
@@ -148,7 +148,7 @@ READY is valid only while VDD is within its operating range. If EN is high while
 
 **Loading.** VOUT is rated for 0 to 100 uA with 20 pF beside the macro's own 40 pF reservoir.
 
-**Well ties and substrate.** The pump's PMOS n-wells are tied at each stage output and its NMOS switches sit in isolated p-wells over deep n-well, each tied to its stage input. During wake-up the vertical PNPs of the PMOS switches carry up to about 1.24 mA into the substrate with these ties, and 1.31 mA with every n-well on VOUT (parasitic bench, 85 C, CI run of revision 5e7ae90), so place substrate taps around the macro and keep sensitive receive circuits off its substrate.
+**Well ties and substrate.** The pump's PMOS n-wells are tied at each stage output and its NMOS switches sit in isolated p-wells over deep n-well, each tied to its stage input. During wake-up the vertical PNPs of the PMOS switches carry up to about 1.24 mA into the substrate with these ties, and 1.31 mA with every n-well on VOUT (parasitic bench, 85 C, CI run of revision 86a5cd8), so place substrate taps around the macro and keep sensitive receive circuits off its substrate.
 
 ## Model
 
@@ -175,14 +175,14 @@ The parameters and the agreement in the CI run named under Results:
 | VPMP current at no load, and its gain on the output current | 302 uA, 2.81 | 313 uA, 2.85 | 351 uA, 2.82 | same |
 | clock drivers' VDD current | 132 uA | 111 uA | 152 uA | same |
 | COUT | 61.6 pF | 66.5 pF | 56.9 pF | output node, clocks held, 1 MHz |
-| regulator delay from DRIVE_EN | 35 ns | 27 ns | 49 ns | regulator step on its pump load, fitted |
-| regulator slew | 2.00 V/us | 1.18 V/us | 3.14 V/us | same |
-| regulator time constant | 1.0 ns | 58 ns | 1.2 ns | same |
-| RMS error of the fit on VOUT | 162 mV | 236 mV | 94 mV | same |
+| regulator delay from DRIVE_EN | 32 ns | 27 ns | 49 ns | regulator step on its pump load, fitted |
+| regulator slew | 1.98 V/us | 1.18 V/us | 3.14 V/us | same |
+| regulator time constant | 1.1 ns | 58 ns | 1.2 ns | same |
+| RMS error of the fit on VOUT | 165 mV | 236 mV | 94 mV | same |
 | rising and falling trip, at VOUT | 3.100 and 2.967 V | 3.101 and 2.988 V | 3.098 and 2.946 V | comparator with its bias |
 | comparator filter time constant | 539 ns | 593 ns | 480 ns | same |
 | bias with the start-up amplifier on and off | 88 and 41 uA | 69 and 28 uA | 111 and 57 uA | same |
-| wake-up, model and transistors | 0.899 and 0.901 us | 1.394 and 1.556 us | 0.701 and 0.738 us | model and wake-up runs |
+| wake-up, model and transistors | 0.900 and 0.901 us | 1.393 and 1.556 us | 0.701 and 0.738 us | model and wake-up runs |
 
 The fit trades the regulator's delay against its slew, so the two move together between corners. The fit error is large because the transistors' VOUT lingers near 0.2 V while the pump starts at low VPMP, which a pump with Voc = K VPMP cannot show. The wake-up time, which is the figure compared, agrees within 10.4%.
 
