@@ -147,7 +147,7 @@ CI (`.ci/run`) installs what it needs and runs `make test`. The crossings and mi
 
 The whole of `.ci/run` on a clean clone of revision 86a5cd8 took 5945 s (99.1 minutes) of wall time on this machine's 8 cores, with nothing else running. That is inside the 120-minute limit and far over the 45 minutes that the project holds, and this is an open item. Its processes used 43187 s of user CPU time. The spec group of `signoff/hemp.toml` took 5288 s and its three planted faults 618 s, which run after it with three cores each: `make signoff` gives the macro's sign-off one core more than the machine has, so that the slew-boost fault's three wake-up runs take one round. `signoff/cellpair.toml` (DRC, LVS, extraction, three wake runs and its planted fault) runs beside the macro's sign-off from the start, so it adds no wall time of its own.
 
-The CI run of revision 5e7ae90 took 110.8 minutes on this machine on another day, and its landing run went over 120 minutes. Since then the regulator's decoupling bank is one instance, the vout deck's step is limited to 150 ps in place of 100 ps, the stab bench runs its two loads in decks of their own side by side, and the faults take one round in place of two (Design failures, CI time). Each ngspice run takes more CPU time in CI than alone. The steady bench's gate deck at tt, which none of these changes touch, took 230 CPU seconds alone on this machine after the run, against 301 to 378 in it (235 to 289 in the run of revision 5e7ae90), while up to 18 ngspice runs shared the 8 cores as the stab, model and parasitic benches ran their decks side by side. The vout bench's 31 runs took 12490 CPU seconds against 15721. The parasitic and clock-stop runs, whose rows come last, set the end of the spec group.
+The CI run of revision 5e7ae90 took 110.8 minutes on this machine on another day, and its landing run went over 120 minutes. Since then the regulator's decoupling bank is one instance, the vout deck's step is limited to 150 ps in place of 100 ps, the stab bench runs its two loads in decks of their own side by side, and the faults take one round in place of two (Design failures, CI time). Each ngspice run takes more CPU time in CI than alone. The steady bench's gate deck at tt, which none of these changes touch, took 230 CPU seconds alone on this machine after the run, against 311 in it (256 in the run of revision 5e7ae90), while up to 18 ngspice runs shared the 8 cores as the stab, model and parasitic benches ran their decks side by side. The vout bench's 31 runs took 12490 CPU seconds against 15721. The parasitic and clock-stop runs, whose rows come last, set the end of the spec group.
 
 The table gives the ngspice runs of that CI run, bench by bench. The CPU time of each run was read from `/proc` every 2 s while it ran, so each figure is within 2 s, and the wall time is the time over which the run was seen. Wall time exceeds CPU time where more runs than cores were running. The model bench's figures include its seven block runs at each corner and its transistor wake-up, and the parasitic bench runs two decks at each corner. The Icarus benches, the stock flow and the extractions of the fault copies are not in the table.
 

@@ -203,12 +203,12 @@ The means of the vout bench do not depend on the step, so it keeps ngspice's own
 
 **Faults in two rounds.** signoff gives each of the macro's three planted faults an equal share of its cores, two of eight, so the slew-boost fault's three wake-up runs took two rounds (5558 to 6646 s into the CI run of revision 5e7ae90). The Makefile now gives the macro's sign-off one core more than the machine has, three for each fault (revision 1b0580d).
 
-**More runs than cores.** The CI run of revision 86a5cd8 took 99.1 minutes, against 110.8 for revision 5e7ae90, but its processes used 43187 s of user CPU time against 44588, although by hand the bank as one instance had cut a run's transient time by 17 to 19%, and the vout deck's 150 ps limit its iterations by a further 18%. The steady bench's gate deck at tt, which none of them touch, took 230 CPU seconds alone on this machine after the run, against 301 to 378 in the run and 235 to 289 in the run of revision 5e7ae90, and three vout decks at 150 ps run by hand, three at a time, took 245 to 260 s of transient analysis against 367 to 468 CPU seconds in CI. signoff counts a command bench as one run, so with the stab decks now side by side, the model bench's three decks and the parasitic bench's two, up to 18 ngspice runs shared the 8 cores, and the wake-up runs each add an Icarus process. Copies of 0.3 us of the vout deck run side by side on this machine took 38.2 CPU seconds alone, 37.6 with 8 at once, 41.6 with 12 and 44.7 with 16, so runs beyond the 8 cores cost 9 to 17% more each. Holding the number of ngspice runs at the number of cores is the next step for CI time; it has not been tried.
+**More runs than cores.** The CI run of revision 86a5cd8 took 99.1 minutes, against 110.8 for revision 5e7ae90, but its processes used 43187 s of user CPU time against 44588, although by hand the bank as one instance had cut a run's transient time by 17 to 19%, and the vout deck's 150 ps limit its iterations by a further 18%. The steady bench's gate deck at tt, which none of them touch, took 230 CPU seconds alone on this machine after the run, against 311 in the run and 256 in the run of revision 5e7ae90, and three vout decks at 150 ps run by hand, three at a time, took 245 to 260 s of transient analysis against 367 to 468 CPU seconds in CI. signoff counts a command bench as one run, so with the stab decks now side by side, the model bench's three decks and the parasitic bench's two, up to 18 ngspice runs shared the 8 cores, and the wake-up runs each add an Icarus process. Copies of 0.3 us of the vout deck run side by side on this machine took 38.2 CPU seconds alone, 37.6 with 8 at once, 41.6 with 12 and 44.7 with 16, so runs beyond the 8 cores cost 9 to 17% more each. Holding the number of ngspice runs at the number of cores is the next step for CI time; it has not been tried.
 
 **Trials for the vout deck, not adopted** (uncommitted copies of run folders of the CI run of revision 5e7ae90, bank as one instance, 100 ps):
 - No load first and then 100 uA. At slow_cold the no-load mean settled 0.7 us after the start, but at tt it still fell by 0.5 mV every 100 ns at 1.8 us, and 1.5 us after the step up it still rose by 1.4 mV every 100 ns. The run would need about as long.
 - The load ramped down over 0.6 or 1 us in place of 10 ns. VPMP can fall only as fast as the pump draws on it at light load, so VOUT still overshot, and at 3.8 us the no-load means at slow_cold were 3.3036 and 3.3053 V against 3.3010 V with the step, the second still moving 4.3 mV.
 - The start-up amplifier's target node held in the operating point at VPMP's value for the starting load (1.158 V at 100 uA, 1.125 V at no load). VOUT's mean over 200 ns still dipped to 3.16 V at slow_cold 0.4 us after the start.
-- A pulse source's corners, to limit the step only after the start. ngspice placed no time point on them: the run took 16,000 points against 44,600, and the windows at tt failed with 4.9 and 7.4 mV of drift.
+- A pulse source's corners, to limit the step only after the start. ngspice did not hold its step to them: the run took 16,000 points against 44,600, and the windows at tt failed with 4.9 and 7.4 mV of drift.
 
 The analog-to-digital bridge alone, on the bench's ideal clock source in the vout deck, took 4124 time points for 0.3 us against 1187 without it, but in a deck of the clock source and one RC only 1464 against 1176, whatever its thresholds and delays. Its cost grows with the circuit around it, so the wake-up decks keep their steps near 50 ps.
